@@ -1,0 +1,27 @@
+* mismatch: the weakest-cell read path at 200 MHz, a read of a 1 over seven 0s, then a read of a 0 under seven leaking 1s
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.include ../cells/bitslice.sp
+
+.param period=5n t0=1n tr=100p
+vdd vdd 0 {vdd}
+vclk clksrc 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period})
+* row 0 at the first edge, row 8 at the second, then no read
+vsel0 sel0src 0 pwl(0 {vdd} {t0+0.5*period} {vdd} {t0+0.5*period+tr} 0)
+vsel8 sel8src 0 pwl(0 0 {t0+0.5*period} 0 {t0+0.5*period+tr} {vdd} {t0+1.5*period} {vdd} {t0+1.5*period+tr} 0)
+.include inc/read_slice.inc
+.include inc/column_ic.inc
+
+.options method=gear
+.save v(clk) v(clk_s) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
+.tran 10p {t0+3*period+0.3n}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+let sdl = v(xcol.xrd.sdl)
+let q = v(xcol.xrd.q)
+wrdata waves.txt v(clk) v(clk_s) sdl q v(flag) v(vdd)
+.endc
+.end

@@ -1,0 +1,94 @@
+* Read slice of one bit: bitline merge, set-dominant latch, capture flip-flop and shadow detector
+.subckt slice_read lbl0 lbl1 pch_b sdl_rst clk_s qb err vddp vss
+
+* local bitline precharge
+* 0.8u brings about 11 fF from 0 to 95% in about 140 ps at tt, so tp has room at ss
+xplbl0 lbl0 pch_b vddp vddp sg13_lv_pmos w=0.8u l=0.13u
+xplbl1 lbl1 pch_b vddp vddp sg13_lv_pmos w=0.8u l=0.13u
+
+* local bitline keepers
+* Long and narrow: they still beat 8 leaking cells by orders of magnitude at fs,
+* and slow the cell discharge by about 11% at sf.
+xklbl0 lbl0 nd vddp vddp sg13_lv_pmos w=0.15u l=0.8u
+xklbl1 lbl1 nd vddp vddp sg13_lv_pmos w=0.15u l=0.8u
+
+* merge NAND
+* P sized for the read edge of nd, N for nd to fall early in the precharge pulse
+xpm0 nd lbl0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xpm1 nd lbl1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xnm0 nd lbl0 nm vss sg13_lv_nmos w=0.5u l=0.13u
+xnm1 nm lbl1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* global bitline
+* precharge close to the pull-down so gbl rises while nd is still falling
+xngbl gbl nd vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpgbl gbl pch_b vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xkgbl gbl sdl vddp vddp sg13_lv_pmos w=0.15u l=0.3u
+
+* set-dominant latch
+* The reset device sits under the gbl device, so reset only acts while gbl is high.
+* The hold pull-up is weak and unswitched, so one reset device a bit overpowers it.
+* Reset stack 0.5u: at ss gbl is high only late in the reset pulse, and sdl must still
+* fall past the sdlb trip before sdl_rst ends.
+xpset sdl gbl vddp vddp sg13_lv_pmos w=0.8u l=0.13u
+xphold sdl sdlb vddp vddp sg13_lv_pmos w=0.15u l=0.4u
+xngate sdl gbl sn vss sg13_lv_nmos w=0.5u l=0.13u
+xnrst sn sdl_rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnhold sn sdlb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xsdlb sdl sdlb vddp vss inv wn=0.15u wp=0.3u
+
+* local clock phase
+xck clk_s ckb vddp vss inv wn=0.15u wp=0.3u
+
+* master, open while clk_s is high
+* sdl drives gates only and the N side is wide (0.7u puts the capture point inside 20 to 80 ps at ss too), so a rising sdl flips the master
+* in about 55 ps. The clocked N sits at the bottom to keep mn discharged while open.
+xpmi mp sdl vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xpmc mb ckb mp vddp sg13_lv_pmos w=0.15u l=0.13u
+xnmi mb sdl mn vss sg13_lv_nmos w=0.7u l=0.13u
+xnmc mn clk_s vss vss sg13_lv_nmos w=0.7u l=0.13u
+xmi mb m vddp vss inv wn=0.15u wp=0.6u
+xpmf1 mfp m vddp vddp sg13_lv_pmos w=0.15u l=0.2u
+xpmf2 mb clk_s mfp vddp sg13_lv_pmos w=0.15u l=0.13u
+xnmf2 mb ckb mfn vss sg13_lv_nmos w=0.15u l=0.13u
+xnmf1 mfn m vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* slave, open while clk_s is low
+xnst q ckb m vss sg13_lv_nmos w=0.15u l=0.13u
+xpst q clk_s m vddp sg13_lv_pmos w=0.15u l=0.13u
+xqb q qb vddp vss inv wn=0.3u wp=0.6u
+xpsf1 sfp qb vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xpsf2 q ckb sfp vddp sg13_lv_pmos w=0.15u l=0.13u
+xnsf2 q clk_s sfn vss sg13_lv_nmos w=0.15u l=0.13u
+xnsf1 sfn qb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* shadow latch, open while clk_s is low
+* same input stage as the master; a clocked inverter keeps charge off sdl when it opens
+xphi hp sdl vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xphc shb clk_s hp vddp sg13_lv_pmos w=0.15u l=0.13u
+xnhi shb sdl hn vss sg13_lv_nmos w=0.5u l=0.13u
+xnhc hn ckb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsh shb sh vddp vss inv wn=0.15u wp=0.6u
+xphf1 hfp sh vddp vddp sg13_lv_pmos w=0.15u l=0.2u
+xphf2 shb ckb hfp vddp sg13_lv_pmos w=0.15u l=0.13u
+xnhf2 shb clk_s hfn vss sg13_lv_nmos w=0.15u l=0.13u
+xnhf1 hfn sh vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* error, err = not (q sh + qb shb)
+* minimum: err has half a cycle to settle, and a light gate keeps the latch nodes fast
+xpx0 xp q vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xpx1 xp sh vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xpx2 err qb xp vddp sg13_lv_pmos w=0.3u l=0.13u
+xpx3 err shb xp vddp sg13_lv_pmos w=0.3u l=0.13u
+xnx0 err q xn0 vss sg13_lv_nmos w=0.15u l=0.13u
+xnx1 xn0 sh vss vss sg13_lv_nmos w=0.15u l=0.13u
+xnx2 err qb xn1 vss sg13_lv_nmos w=0.15u l=0.13u
+xnx3 xn1 shb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* estimated wire loads
+cwgbl gbl vss 2f
+cwsdl sdl vss 2f
+cwnd nd vss 1f
+cwclk clk_s vss 2f
+cwckb ckb vss 1f
+.ends slice_read

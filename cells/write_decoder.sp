@@ -1,0 +1,15 @@
+* Write address and enable registers with the write row decoder
+.subckt write_decoder clk_r clk_w waddr0 waddr1 waddr2 waddr3 wen rst wwl_en
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddp vss
+
+* address registers on the gated write clock, WEN on the free clock
+xa0 waddr0 clk_w vss a0 ab0 vddp vss dffr
+xa1 waddr1 clk_w vss a1 ab1 vddp vss dffr
+xa2 waddr2 clk_w vss a2 ab2 vddp vss dffr
+xa3 waddr3 clk_w vss a3 ab3 vddp vss dffr
+xen wen clk_r rst en enb vddp vss dffr
+
+* each WWL drives 32 access devices of 0.3u and ~8 fF of wire
+xdec a0 ab0 a1 ab1 a2 ab2 a3 ab3 en wwl_en
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddp vss decode4x16 wn=0.6u wp=1.2u
+.ends write_decoder

@@ -1,0 +1,120 @@
+Design review of rf16x16
+========================
+
+The plan of the macro was reviewed before circuit work, by reviewers who saw only the
+specification, the locked limits and the plan, and a second review of the plan added cases
+S1 to S4. Each finding below has its failing case, its severity, the fix and the test or
+run that covers it. A finding whose part is not built yet says so, and its part is on the
+pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A kit-style master-slave flip-flop samples 90 to 190 ps before its edge at ss, so a read
+       settling 150 ps early is missed by the flip-flop and taken by the shadow latch, which
+       raises an early flag.
+     - fatal to the window rows
+     - The capture edge is the main flip-flop's own clock pin. The flip-flop in slice_read has a
+       short positive setup, and its capture point must lie 20 to 80 ps before its edge.
+     - Bench capture (rows capture_point_early and capture_point_late, every corner), and the
+       window rows.
+   * - R2
+     - One checkerboard pattern runs longer than the 30-minute limit of a run.
+     - fatal to the checkerboard rows as budgeted
+     - The checkerboard benches set 60 minutes, the macro stays under 4,500 transistors with
+       lean flip-flops, and the CI budget is restated.
+     - The checkerboard rows, the transistor count in the README, and the CI wall time of each
+       closing note.
+   * - R3
+     - Clock energy of 59 kit-size registers and latches is near the 2.5 pJ read energy budget.
+     - serious
+     - Lean flip-flops in slice_read and the registers, and the write-side registers on a clock
+       gated by WEN.
+     - Bench energy, which prints the read energy with WEN low (read_energy row) and with WEN
+       high (read_write_pj).
+   * - R4
+     - At wake, power-up states of the flip-flops raise ERR or write a row.
+     - serious
+     - An always-on wake counter holds the wordline clamps and the output isolation, and
+       clears REN, WEN and the error register, until the second clock edge after PD falls.
+       The controller must act on ERR only for reads it issued.
+     - Bench wake with the inputs held low and held high (held = 1 tries a write and a read
+       during the hold): retention errors and flags. The controller part is not built yet.
+   * - R5
+     - PD rising drops a pending flag or cuts a write.
+     - serious
+     - The controller applies PD only at a rising edge that registers no write and has no read
+       in flight.
+     - Not covered yet; comes with the replay controller and its bench.
+   * - R6
+     - The core uses a late word before its ERR is known, or a write overtakes a replay.
+     - serious
+     - Non-speculative delivery at R(n+2), issue blocked on ERR, writes to a row with a read
+       awaiting its ERR held, flagged reads replayed in order.
+     - Not covered yet; comes with the replay controller and its bench.
+   * - R7
+     - A half-rate replay with a 50% duty captures exactly where the first window closed.
+     - serious
+     - The replay clock is CLK OR CLK/2, high for 1.5 periods, and the replay's own ERR is
+       checked.
+     - Not covered yet; comes with the replay controller and a replay bench at ss.
+   * - R8
+     - A header sized for 30 mV at tt drops about 42 mV at ss, outside a 2% wake band.
+     - minor
+     - Header sized for under 15 mV at ss, and VDDP judged against its settled level with the
+       clock running.
+     - power_switch block bench (drop and ramp at ss) and bench wake (vddp_settle_ns).
+   * - R9
+     - The flag-path budget was written against 40% of the access time, which the kit's gates
+       miss, although the real deadline is met.
+     - minor
+     - Budget the path in ns per corner, against half the shortest period at which a read
+       lands in the window, less the register's setup.
+     - The window rows at every corner (a late read whose flag misses the register is
+       unflagged).
+   * - R10
+     - A read and a write of the same row in one cycle return a word mixing old and new bits.
+     - minor
+     - The word is undefined and the controller never issues the pair.
+     - Not covered yet; comes with the replay controller and its bench.
+   * - S1
+     - Row 5 is read at R0, written at R1 (held while the read's ERR is unknown) and read again
+       at R2. If the held write sits in a buffer and the read goes first, the read returns
+       the old word as valid, and repeated reads starve the write.
+     - serious
+     - Requests take effect in the order the core issued them, and a held write stalls every
+       later request. A same-cycle read and write of one row return the old word, then write.
+     - Not built yet: a rule of the replay controller and model, on the pending list.
+   * - S2
+     - A wake or leakage bench that raises PD only nanoseconds before measuring leaves VDDP
+       charged, so header leakage is under-read and wake starts from a charged rail.
+     - serious
+     - Both benches start from the operating point with PD high and the array set, which is
+       the settled power-down state, and fail unless VDDP has not moved from it before
+       leakage is measured or PD falls.
+     - Benches leakage and wake (the rail check ends the run without a figure).
+   * - S3
+     - With no rule for the first access after power-down, a read issued before the wake delay
+       ends returns 0 with ERR low, and a write is lost.
+     - serious
+     - The wake delay counts clock edges: the hold ends at the second rising edge after PD
+       falls, and the first access is registered at the third. The controller and model will
+       use the same count.
+     - Bench wake (first read at the third edge), power_switch block bench (hold release at
+       every corner). Controller and model part not built yet.
+   * - S4
+     - The controller's clock switch delays the macro clock, so an address launched on the core
+       clock can change before the macro's hold time, and a wrong row is read on time with no
+       flag.
+     - serious
+     - Constrain the controller's macro-side ports against the generated macro clock with
+       setup, hold and clock-to-output times measured on the transistor macro at slow and fast,
+       and include them in the slack rows.
+     - Not built yet: comes with the replay controller's flow script, on the pending list.

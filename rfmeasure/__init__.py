@@ -1,0 +1,1 @@
+"""Measurements on ngspice waveforms of the rf16x16 benches."""

@@ -1,0 +1,86 @@
+"""Figures of the rf16x16 benches from their waveform files, printed as name = value."""
+
+import argparse
+import sys
+
+from . import memory, power, window
+from .waves import WaveError, Waves
+
+
+def read_list(text):
+    """Reads given as EDGE:BIT pairs, comma separated."""
+    reads = []
+    for item in text.split(","):
+        edge, _, bit = item.partition(":")
+        if bit not in ("0", "1"):
+            raise WaveError(f"bad read {item!r}")
+        reads.append((int(edge), int(bit)))
+    return reads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rfmeasure")
+    parser.add_argument("kind", choices=["checkerboard", "stored", "window", "mismatch", "wake"])
+    parser.add_argument("file")
+    parser.add_argument("--first", type=int, default=3, help="first write or read edge")
+    parser.add_argument("--reads", help="window and mismatch: EDGE:BIT,...")
+    parser.add_argument("--rows", default="5,10", help="wake: rows read from the first edge on")
+    args = parser.parse_args(argv)
+
+    try:
+        waves = Waves.load(args.file)
+        vdd = memory.supply_level(waves)
+        if args.kind in ("checkerboard", "stored"):
+            pattern = logic_level_pattern(waves)
+            if args.kind == "checkerboard":
+                schedule = memory.write_then_read_schedule(pattern, args.first)
+            else:
+                schedule = memory.stored_read_schedule(pattern, args.first)
+            errors, flags = memory.score_reads(waves, schedule, vdd)
+            figures = {"errors": errors, "flags": flags, "reads": len(schedule)}
+        elif args.kind == "wake":
+            pattern = logic_level_pattern(waves)
+            rows = [int(row) for row in args.rows.split(",")]
+            schedule = [(args.first + index, memory.checker_word(row, pattern))
+                        for index, row in enumerate(rows)]
+            pd_fall = waves.crossings("pd", vdd / 2, "fall")
+            if len(pd_fall) != 1:
+                raise WaveError(f"PD falls {len(pd_fall)} times")
+            power.check_settled(waves, "xdut.vddp", waves.time[0], pd_fall[0], 5e-3)
+            figures = {
+                "exit_to_read_ns": power.exit_to_read(waves, schedule, vdd) * 1e9,
+                "retention_errors": power.retention_errors(waves, pattern, vdd),
+                "flags": power.flags_raised(waves, vdd, 1),
+                "vddp_settle_ns": power.settle_time(waves, "xdut.vddp", pd_fall[0], 0.02) * 1e9,
+            }
+        else:
+            if not args.reads:
+                raise WaveError("--reads is required")
+            reads = window.measure_reads(waves, read_list(args.reads), vdd)
+            for read in reads:
+                print(f"# read at edge {read.edge}: settle {read.settle} capture {read.capture} "
+                      f"close {read.close} captured {read.captured} flagged {read.flagged}")
+            if args.kind == "window":
+                figures = window.window_counts(reads)
+            else:
+                figures = window.mismatch_figures(reads)
+    except (OSError, WaveError) as error:
+        print(f"rfmeasure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+def logic_level_pattern(waves):
+    """The pattern number, carried in the waveform file as a node at 0 or 1 V."""
+    level = float(waves["pattern"][0])
+    if abs(level) < 0.1:
+        return 0
+    if abs(level - 1) < 0.1:
+        return 1
+    raise WaveError(f"pattern node reads {level}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+from test_memory import macro_waves
+from rfmeasure import memory
+from rfmeasure.__main__ import main
+
+
+def write(waves, path, extra=None):
+    names = list(waves.columns)
+    columns = [waves.columns[name] for name in names]
+    if extra:
+        names.append(extra[0])
+        columns.append(0 * waves.time + extra[1])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_checkerboard_figures(build, tmp_path, capsys):
+    schedule = memory.write_then_read_schedule(1, 3)
+    path = tmp_path / "waves.txt"
+    write(macro_waves(build, schedule, flip=(10, 3)), path, ("v(pattern)", 1.0))
+    assert main(["checkerboard", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 1" in out
+    assert "flags = 0" in out
+
+
+def test_unknown_pattern_level_fails(build, tmp_path):
+    schedule = memory.write_then_read_schedule(0, 3)
+    path = tmp_path / "waves.txt"
+    write(macro_waves(build, schedule), path, ("v(pattern)", 0.5))
+    assert main(["checkerboard", str(path)]) == 1
+
+
+def test_missing_file_and_missing_reads_fail(tmp_path):
+    assert main(["checkerboard", str(tmp_path / "absent.txt")]) == 1
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vdd)\n0 1.2\n1e-9 1.2\n")
+    assert main(["window", str(path)]) == 1
+    assert main(["window", str(path), "--reads", "1:2"]) == 1

@@ -1,0 +1,58 @@
+# Design notes
+
+Failures met while designing rf16x16, each with its cause and fix. Figures name the run that showed them.
+
+## Flip-flop clear came out as a 1
+The first lean flip-flop (dffr) cleared its master through a NOR. Releasing clear while the clock was high
+then set q to 1 with d tied low, because a NOR-cleared master stores the state of a captured 1 and the slave
+is open in that phase. A wake counter built from it released hold as soon as PD fell, and REN or WEN could
+have come out of the wake set. The master now clears through a NAND on the inverted clear, and q stays 0 for
+a release anywhere in the clock cycle (transistor run of the cell at tt).
+
+## Header inrush
+With a 1 um pull-down on the header gate the inrush from VDD at wake was 16.5 mA at tt. A 0.3 um pull-down
+turns the header on over about 2 ns, which gives 8.7 mA at tt and 4.6 mA at ss, and VDDP still settles within
+4.5 ns at ss (power_switch bench).
+
+## Clock path too slow for the address change
+In the first clock_gen, rwl_en and pch_b came off the heavily loaded buffered clock and fell only about 50 ps
+before the read address changed. rwl_en now comes straight from the CLK pin, the control logic has its own
+first inverter, and the precharge pull-down is wider (clock_gen bench, every corner).
+
+## Read access over 1.2 ns at tt
+The first whole read path read 1.25 ns at tt (read_path bench): rwl_en rose 0.79 ns after the clock, because
+the precharge pulse was sized to outlast the whole decoder, and the row gate took the enable on its slowest
+input. The row gates hold the enable, so the pulse only has to outlast the predecode by 100 ps and the bitline
+precharge. The chain was shortened by four stages, and the enable moved to the row gate's input next to the
+output. rwl_en now rises 0.61 ns after the clock at tt and 0.98 ns at ss, still 100 ps or more after the
+predecode settles at every corner, and the access reads 1.04 ns at tt.
+
+## Latch reset overlapping the evaluate phase
+After that change the reset pulse of the set-dominant latch ended after rwl_en rose at ss and sf. The reset
+now comes from a NOR of two chain taps with a wide pull-down, so it ends a stage before rwl_en rises at every
+corner (clock_gen bench). Before that, a runt reset pulse (0.76 V peak) from a NOR of two close taps had been
+replaced by a wider pulse.
+
+## Precharge and latch reset too slow in slice_read
+With 0.4 um bitline precharge devices and a 0.3 um NAND pull-down, LBL took 240 ps and GBL 300 ps to reach
+95% at tt, and at ss the latch never reset after a read of 1 because GBL came high late in the reset pulse.
+The bitline precharge is 0.8 um, the GBL precharge 0.6 um, the NAND pull-down 0.5 um and the reset stack
+0.5 um (slice_read block bench at tt, ss and ff).
+
+## Capture point of the main flip-flop too early
+The first main flip-flop captured 80 ps before its clock edge: its input stage had the clocked NMOS on top,
+so the internal node sat a threshold below the rail, and the latch nodes were loaded by the XOR. The clocked
+device moved to the bottom, the input NMOS grew and the XOR shrank to minimum, which gives 57 ps at tt
+(capture bench). At ss it reads 83 ps, outside the 20 to 80 ps band, which is on the pending list.
+
+## Keeper slowing the discharge at sf
+With keepers of 0.5 um length the discharge at sf was 14.7% slower than with none. At 0.8 um it is 10.7%,
+under the 20% budget, and the keeper still holds LBL within 1 mV of the rail for 10 ns at fs with seven
+leaking cells (scratch keeper runs at sf and fs).
+
+## Whole-macro runs too slow
+The first whole-macro run (wake bench at tt, 31 ns, 20 ps steps, reltol 1e-4) took 26 minutes, which puts a
+106 ns checkerboard past its 60-minute limit. An operating point of the awake macro needed gmin stepping and
+did not finish in 10 minutes, so every whole-macro bench starts from the operating point with PD high, where
+the periphery is collapsed. The whole-macro benches use 50 ps steps with the default tolerance, about twice as
+fast on an 8 ns run, and timing figures come only from the read-path benches with 10 ps steps and reltol 1e-4.
