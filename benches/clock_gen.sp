@@ -64,15 +64,15 @@ xpl1 pch_b vddp pchload
 cpchpins pch_b vss 36f
 cpch pch_b vss 12f
 
-* sdl_rst load: 16 reset gates of 0.3u (4 real, 12 as 0.51 fF) and 12 fF of wire
+* sdl_rst load: 16 reset gates of 0.7u (4 real, 12 as 1.2 fF) and 12 fF of wire
 .subckt rstload g vss
-xn0 vss g vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn0 vss g vss vss sg13_lv_nmos w=0.7u l=0.13u
 .ends rstload
 xsl0 sdl_rst vss rstload
 xsl1 sdl_rst vss rstload
 xsl2 sdl_rst vss rstload
 xsl3 sdl_rst vss rstload
-csdlpins sdl_rst vss 6f
+csdlpins sdl_rst vss 14f
 csdl sdl_rst vss 12f
 
 * rwl_en and wwl_en loads: 16 decoder nand3 inputs each (4 real, 12 as 2.3 fF) and 12 fF of wire

@@ -66,11 +66,11 @@ vra3 rasrc3 0 0
 
 .options method=gear reltol=1e-4
 .save v(clk) v(clk_s) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
-.tran 10p {r16}
 
 .control
 set num_threads=1
-run
+* three cycles at 5 ns are enough to time the read
+tran 10p 16n
 * settle time from the slice clock's rise, and that clock's duty distortion, at 5 ns
 let vh = v(vdd)[0]/2
 meas tran settle trig v(clk_s) val=vh td=5n rise=1 targ v(xcol.xrd.sdl) val=vh td=5n rise=1
@@ -78,28 +78,39 @@ meas tran high trig v(clk_s) val=vh td=5n rise=1 targ v(clk_s) val=vh td=5n fall
 let base = settle - (high - 2.5e-9)
 
 * early by 400, 300, 200 and 150 ps, inside the 100 ps band, then later and later in the window
+let stop = 31e-9
 let per = 2*(base + 0.40e-9)
 alterparam p2 = $&per
+let stop = stop + per
 let per = 2*(base + 0.30e-9)
 alterparam p3 = $&per
+let stop = stop + per
 let per = 2*(base + 0.20e-9)
 alterparam p4 = $&per
+let stop = stop + per
 let per = 2*(base + 0.15e-9)
 alterparam p5 = $&per
+let stop = stop + per
 let per = 2*(base + 0.05e-9)
 alterparam p6 = $&per
+let stop = stop + per
 let per = 2*(base - 0.05e-9)
 alterparam p7 = $&per
+let stop = stop + per
 let per = 1.8*base
 alterparam p8 = $&per
+let stop = stop + per
 let per = 1.6*base
 alterparam p9 = $&per
+let stop = stop + per
 let per = 1.4*base
 alterparam p10 = $&per
+let stop = stop + per
 let per = 1.2*base
 alterparam p11 = $&per
+let stop = stop + per
 reset
-run
+tran 10p $&stop
 
 set wr_singlescale
 set wr_vecnames

@@ -18,7 +18,8 @@ xck ckc ck vddp vss inv wn=2.0u wp=4.0u
 * delay chain
 * Built from the gate types of the read decoder (inv, nand2, nand3 with spare inputs tied high)
 * so tp follows the decoder over process, supply and temperature. Minimum widths set the delay.
-xd1 ck d1 vddp vss inv wn=0.3u wp=0.6u
+* wider than the rest of the chain: it also drives the reset NOR and the wen latch
+xd1 ck d1 vddp vss inv wn=0.6u wp=1.2u
 xd2 d1 d2 vddp vss inv wn=0.3u wp=0.6u
 xd3 d2 vddp d3 vddp vss nand2 wn=0.3u wp=0.3u
 xd4 d3 d4 vddp vss inv wn=0.3u wp=0.6u
@@ -45,9 +46,10 @@ xpch ck d5 pch_b vddp vss nand2 wn=5.0u wp=3.0u
 xrwl clk d7 rwl_en vddp vss nand2 wn=3.0u wp=3.0u
 
 * latch reset pulse, high from d1 falling to d6 rising
-* It ends a stage before rwl_en rises at every corner (hence the wide N), and starts about 100 ps after clk_s
-* has closed the shadow latches. The NOR drives the 16 reset gates of 0.3u and wire, about 20 fF.
-xsdl d1 d6 sdl_rst vddp vss nor2 wn=1.2u wp=1.6u
+* It ends a stage before rwl_en rises at every corner (hence the wide N), and its wide P gives it a sharp
+* rise, which the latch needs at cold ss with mismatch. It starts about 100 ps after clk_s
+* has closed the shadow latches. The NOR drives the 16 reset gates of 0.7u and wire, about 30 fF.
+xsdl d1 d6 sdl_rst vddp vss nor2 wn=1.2u wp=3.2u
 
 * write wordline enable, high from d8 rising to clk falling
 * One more stage than rwl_en, because the write address registers sit on the later gated clock.

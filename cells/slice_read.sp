@@ -28,12 +28,12 @@ xkgbl gbl sdl vddp vddp sg13_lv_pmos w=0.15u l=0.3u
 * set-dominant latch
 * The reset device sits under the gbl device, so reset only acts while gbl is high.
 * The hold pull-up is weak and unswitched, so one reset device a bit overpowers it.
-* Reset stack 0.5u: at ss gbl is high only late in the reset pulse, and sdl must still
-* fall past the sdlb trip before sdl_rst ends.
+* Reset stack 0.7u: at ss gbl is high only late in the reset pulse, and sdl must still
+* fall well past the sdlb trip (which mismatch moves) before sdl_rst ends.
 xpset sdl gbl vddp vddp sg13_lv_pmos w=0.8u l=0.13u
 xphold sdl sdlb vddp vddp sg13_lv_pmos w=0.15u l=0.4u
-xngate sdl gbl sn vss sg13_lv_nmos w=0.5u l=0.13u
-xnrst sn sdl_rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xngate sdl gbl sn vss sg13_lv_nmos w=0.7u l=0.13u
+xnrst sn sdl_rst vss vss sg13_lv_nmos w=0.7u l=0.13u
 xnhold sn sdlb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xsdlb sdl sdlb vddp vss inv wn=0.15u wp=0.3u
 

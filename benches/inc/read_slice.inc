@@ -24,7 +24,7 @@ cw_qb qb 0 5f
 xlr0 0 rwl0 0 0 sg13_lv_nmos w=6u l=0.13u
 xlr8 0 rwl8 0 0 sg13_lv_nmos w=6u l=0.13u
 xlpch vdd pch_b vdd vdd sg13_lv_pmos w=33u l=0.13u
-xlrst 0 sdl_rst 0 0 sg13_lv_nmos w=7.5u l=0.13u
+xlrst 0 sdl_rst 0 0 sg13_lv_nmos w=10.5u l=0.13u
 xlckn 0 clk_s 0 0 sg13_lv_nmos w=14.25u l=0.13u
 xlckp vdd clk_s vdd vdd sg13_lv_pmos w=11.25u l=0.13u
 cl_ck clk_s 0 30f

@@ -56,3 +56,11 @@ The first whole-macro run (wake bench at tt, 31 ns, 20 ps steps, reltol 1e-4) to
 did not finish in 10 minutes, so every whole-macro bench starts from the operating point with PD high, where
 the periphery is collapsed. The whole-macro benches use 50 ps steps with the default tolerance, about twice as
 fast on an 8 ns run, and timing figures come only from the read-path benches with 10 ps steps and reltol 1e-4.
+
+## Latch reset lost under mismatch at cold ss
+In the first mismatch run at ss (200 samples, 1.08 V, -40 and 125 C), five samples at -40 C read a 1 for a
+stored 0. The read of a 1 one cycle earlier left the set-dominant latch set, and its reset pulse rose slowly
+(a NOR with 1.6 um series PMOS into about 20 fF) while GBL only came high late in it, so the latch output
+reached 0.40 V, above the trip point that mismatch had moved, and crept back to 1. The reset NOR now has
+3.2 um PMOS, the first chain stage that feeds it is twice as wide, and the reset stack is 0.7 um. Sample 21
+at -40 C then resets the latch to 0 about 200 ps after GBL rises (rerun of that sample's deck).
