@@ -64,3 +64,11 @@ stored 0. The read of a 1 one cycle earlier left the set-dominant latch set, and
 reached 0.40 V, above the trip point that mismatch had moved, and crept back to 1. The reset NOR now has
 3.2 um PMOS, the first chain stage that feeds it is twice as wide, and the reset stack is 0.7 um. Sample 21
 at -40 C then resets the latch to 0 about 200 ps after GBL rises (rerun of that sample's deck).
+
+## Inputs held high back-feed the collapsed rail
+The wake bench with REN, WEN, the write address and data held high through power-down (held = 1, ss)
+settled VDDP at 844 mV in power-down, against 233 mV with the inputs low. The input flip-flops take their
+pins straight onto transmission gates, whose PMOS junctions then conduct from the pin into the collapsed
+rail, so the current comes from the core's drivers rather than from VDD. The wake and retention rows still
+pass in that run. The fix (isolating the address, enable and data pins in the always-on domain, or a port
+rule that these inputs are low while PD is high) is on the pending list.
