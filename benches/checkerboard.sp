@@ -47,7 +47,10 @@ vpat pattern 0 {pattern}
 .options method=gear klu
 .save v(clk) v(err) v(vdd) v(pattern) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-.tran 50p {t0+21*period+0.2n}
+* The run starts from the stored array with every other node at 0, a fully collapsed periphery,
+* instead of an operating point: at sf the operating point of the collapsed periphery had not
+* converged after 37 minutes of gmin and source stepping.
+.tran 50p {t0+21*period+0.2n} uic
 
 .control
 set num_threads=1
