@@ -72,3 +72,13 @@ pins straight onto transmission gates, whose PMOS junctions then conduct from th
 rail, so the current comes from the core's drivers rather than from VDD. The wake and retention rows still
 pass in that run. The fix (isolating the address, enable and data pins in the always-on domain, or a port
 rule that these inputs are low while PD is high) is on the pending list.
+
+## Operating point of the collapsed periphery at sf
+In the sign-off run of commit fa8f7fe the checkerboard at sf spent its whole 60 minutes in the operating
+point: with PD high at -40 C the periphery nodes hang on leakage alone, the matrix went singular (shadow latch
+nodes of column 14), and gmin and then source stepping did not finish. The same run passed at tt, ss, ff and
+fs. A shunt of 1e12 ohm on every node did not help within two minutes. The checkerboard now starts with uic
+from the stored array and every other node at 0, the collapsed state itself, which simulated the first 4 ns
+at sf in 42 s. With that start the checkerboard bench of commit de1e08e wrote and read with no wrong bit
+and no flag at all five corners, in 11 to 17 minutes a run. The wake and leakage benches keep their operating-point start, which converges at the corners
+they run (tt, ss, and ff at 125 C), because their rows depend on the settled power-down rail.
