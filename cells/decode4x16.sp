@@ -3,6 +3,7 @@
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss wn=0.5u wp=1.0u
 
 * low predecode
+* default gate sizes: each predecode line drives four row gates, about 10 fF
 xpl0 a0b a1b plb0 vddp vss nand2
 xpli0 plb0 pl0 vddp vss inv
 xpl1 a0 a1b plb1 vddp vss nand2
@@ -13,6 +14,7 @@ xpl3 a0 a1 plb3 vddp vss nand2
 xpli3 plb3 pl3 vddp vss inv
 
 * high predecode, carrying the enable
+* default sizes for the same four-gate load
 xph0 a2b a3b en phb0 vddp vss nand3
 xphi0 phb0 ph0 vddp vss inv
 xph1 a2 a3b en phb1 vddp vss nand3
@@ -23,6 +25,7 @@ xph3 a2 a3 en phb3 vddp vss nand3
 xphi3 phb3 ph3 vddp vss inv
 
 * row gates, the enable on the device next to the output since it arrives last, and wordline drivers
+* default nand3 drives only its driver; the driver size comes from the decoder that places it
 xrow0 wl_en pl0 ph0 wlb0 vddp vss nand3
 xdrv0 wlb0 wl0 vddp vss inv wn={wn} wp={wp}
 xrow1 wl_en pl1 ph0 wlb1 vddp vss nand3

@@ -2,6 +2,7 @@
 .subckt error_tree err0 err1 err2 err3 err4 err5 err6 err7 err8 err9 err10 err11 err12 err13 err14 err15 clk_s rst err_b vddp vss
 
 * OR tree: NOR, NAND, NOR, NAND
+* default gate sizes: each stage drives one gate input, and the path has half a cycle to close
 xl1_0 err0 err1 o1_0 vddp vss nor2
 xl1_1 err2 err3 o1_1 vddp vss nor2
 xl1_2 err4 err5 o1_2 vddp vss nor2
@@ -19,6 +20,7 @@ xl3_1 o2_2 o2_3 o3_1 vddp vss nor2
 xl4 o3_0 o3_1 any vddp vss nand2
 
 * error register on the falling edge of the slice clock
+* minimum clock inverter: it only loads the slice clock with one flip-flop
 xckb clk_s ckn vddp vss inv wn=0.2u wp=0.3u
 xreg any ckn rst errq err_b vddp vss dffr
 .ends error_tree
