@@ -1,10 +1,11 @@
 # rf16x16: benches, tests and sign-off
 
 CONFIG := signoff/rf16x16.toml
+SLICE_CONFIG := signoff/slice_read.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff typical bench count ic clean
+.PHONY: all check test signoff typical bench count ic layout pictures clean
 
 all: check
 
@@ -12,14 +13,33 @@ all: check
 typical:
 	signoff sim $(CONFIG) checkerboard --corner tt
 
-# the test command of the project: measurement tests, then the whole sign-off
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# the drawn read slice, built into build/layout
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/slice_read.py
+
+# the committed picture of the drawn slice, from the GDS that make layout writes
+pictures: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/slice_read_png.py
+
+# the test command of the project: measurement tests, the drawn slice, then the whole sign-off
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Both configurations run at once: the drawn slice on one core beside the macro's runs. The slice must
+# pass outright, since nothing of it is pending; the macro may end open with only pending items failing.
+signoff: layout
+	@mkdir -p build; status=0; \
+	signoff run $(SLICE_CONFIG) -j 1 > build/signoff_slice_read.log 2>&1 & slice=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$slice || status=$$?; \
+	echo "== slice_read"; cat build/signoff_slice_read.log; \
+	tail -n 1 build/signoff_slice_read.log | grep -qx "SIGNOFF PASS" || { echo "slice_read is not SIGNOFF PASS"; status=1; }; \
 	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=read_path CORNER=ss
@@ -31,6 +51,7 @@ count:
 
 ic:
 	$(PYTHON) benches/inc/gen_array_ic.py
+	$(PYTHON) benches/inc/gen_checkerboard.py
 
 clean:
 	rm -rf build

@@ -34,9 +34,9 @@ vrwl1 rwl1_in 0 pwl(0 {vdd} {tread} {vdd} {tread+50p} {vdd-sel1*vdd} 10n {vdd-se
 xdrwl0 rwl0_in rwl0 vdd 0 inv wn=1u wp=2u
 xdrwl1 rwl1_in rwl1 vdd 0 inv wn=1u wp=2u
 
-* estimated row loads, the other 15 bits and 42 um of word line
-crwl0 rwl0 0 15f
-crwl1 rwl1 0 15f
+* estimated row loads, the other 15 bits and 61 um of word line
+crwl0 rwl0 0 19f
+crwl1 rwl1 0 19f
 
 * array column, rows 0 to 7 on lbl0 and rows 8 to 15 on lbl1
 xc0 0 vdd 0 rwl0 lbl0 vdd 0 bitcell

@@ -1,4 +1,4 @@
-* window: stepped clock period on one full read path, so that reads of a stored 1 land before, around and after the capture edge
+* window: stepped clock period on one full bitslice read path, so that reads of a stored 1 land before, around and after the capture edge
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cells/bitslice.sp
 
@@ -56,12 +56,10 @@ vclk clksrc 0 pwl(0 0
 + {r13} 0 {r13+tr} {vdd} {r13+p13/2} {vdd} {r13+p13/2+tr} 0
 + {r14} 0 {r14+tr} {vdd} {r14+p14/2} {vdd} {r14+p14/2+tr} 0
 + {r15} 0 {r15+tr} {vdd} {r15+p15/2} {vdd} {r15+p15/2+tr} 0)
-vren rensrc 0 {vdd}
-vra0 rasrc0 0 0
-vra1 rasrc1 0 0
-vra2 rasrc2 0 0
-vra3 rasrc3 0 0
-.include inc/read_column.inc
+* row 0 read in every cycle
+vsel0 sel0src 0 {vdd}
+vsel8 sel8src 0 0
+.include inc/read_slice.inc
 .include inc/column_ic.inc
 
 .options method=gear reltol=1e-4

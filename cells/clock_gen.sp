@@ -61,14 +61,17 @@ xwwl wwl_enb wwl_en vddp vss inv wn=1.2u wp=2.4u
 * write enable latch, open while clk is low
 * The latch is clocked from d1 and d2, which move after ck. It therefore opens only after the
 * gating nand has seen clk fall, and a wen change near the falling edge cannot glitch clk_w.
-xtgn wen d1 en vss sg13_lv_nmos w=0.3u l=0.13u
-xtgp wen d2 en vddp sg13_lv_pmos w=0.3u l=0.13u
-xenb en enb vddp vss inv wn=0.2u wp=0.3u
+* The pin lands on a gate, so WEN held high in power-down cannot feed the collapsed vddp, and the
+* latch stores its complement.
+xwin wen wenb vddp vss inv wn=0.15u wp=0.3u
+xtgn wenb d1 enb vss sg13_lv_nmos w=0.3u l=0.13u
+xtgp wenb d2 enb vddp sg13_lv_pmos w=0.3u l=0.13u
+xenb enb en vddp vss inv wn=0.2u wp=0.3u
 * clocked feedback, minimum size
-xfbp1 fbp enb vddp vddp sg13_lv_pmos w=0.15u l=0.13u
-xfbp2 en d1 fbp vddp sg13_lv_pmos w=0.15u l=0.13u
-xfbn2 en d2 fbn vss sg13_lv_nmos w=0.15u l=0.13u
-xfbn1 fbn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xfbp1 fbp en vddp vddp sg13_lv_pmos w=0.15u l=0.13u
+xfbp2 enb d1 fbp vddp sg13_lv_pmos w=0.15u l=0.13u
+xfbn2 enb d2 fbn vss sg13_lv_nmos w=0.15u l=0.13u
+xfbn1 fbn en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * gated write clock
 xcwa ck en clk_wb vddp vss nand2 wn=1.2u wp=1.2u

@@ -30,24 +30,42 @@ xkgbl gbl sdl vddp vddp sg13_lv_pmos w=0.15u l=0.3u
 * The hold pull-up is weak and unswitched, so one reset device a bit overpowers it.
 * Reset stack 0.7u: at ss gbl is high only late in the reset pulse, and sdl must still
 * fall well past the sdlb trip (which mismatch moves) before sdl_rst ends.
-xpset sdl gbl vddp vddp sg13_lv_pmos w=0.8u l=0.13u
+* Set device 1.2u: sdl carries about 6 fF of drawn wire and both input stages, and a slow sdl edge
+* moves the capture point early.
+xpset sdl gbl vddp vddp sg13_lv_pmos w=1.2u l=0.13u
 xphold sdl sdlb vddp vddp sg13_lv_pmos w=0.15u l=0.4u
 xngate sdl gbl sn vss sg13_lv_nmos w=0.7u l=0.13u
 xnrst sn sdl_rst vss vss sg13_lv_nmos w=0.7u l=0.13u
 xnhold sn sdlb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsdlb sdl sdlb vddp vss inv wn=0.15u wp=0.3u
+xpsdlb sdlb sdl vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xnsdlb sdlb sdl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * local clock phase
-xck clk_s ckb vddp vss inv wn=0.15u wp=0.3u
+* ckb runs the length of the clock spine, about 9 fF with its gates
+xpck ckb clk_s vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xnck ckb clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* delayed clock of the master input
+* The first P is wider than its N, so the slow P of fs does not stretch the delay.
+xpckx ckx clk_s vddp vddp sg13_lv_pmos w=0.45u l=0.13u
+xnckx ckx clk_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpckd ckd ckx vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xnckd ckd ckx vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * master, open while clk_s is high
-* sdl drives gates only and the N side is wide (0.7u puts the capture point inside 20 to 80 ps at ss too), so a rising sdl flips the master
-* in about 55 ps. The clocked N sits at the bottom to keep mn discharged while open.
+* sdl drives gates only. The N side is a 0.7u stack on clk_s, the widest the column takes, and a 0.26u stack
+* on ckd that keeps pulling mb down for two small stages after the pin's edge. With the drawn wires the
+* 0.7u stack alone captured 118 ps before the edge at ss, a second 0.7u stack on ckd captured after the
+* edge at ff, a 0.3u one only 18 ps before it at fs, and a 0.22u one 80.2 ps before it at ss.
+* The clocked N sits at the bottom to keep mn discharged while open.
 xpmi mp sdl vddp vddp sg13_lv_pmos w=0.15u l=0.13u
 xpmc mb ckb mp vddp sg13_lv_pmos w=0.15u l=0.13u
 xnmi mb sdl mn vss sg13_lv_nmos w=0.7u l=0.13u
 xnmc mn clk_s vss vss sg13_lv_nmos w=0.7u l=0.13u
-xmi mb m vddp vss inv wn=0.15u wp=0.6u
+xnmi1 mb sdl mn1 vss sg13_lv_nmos w=0.26u l=0.13u
+xnmc1 mn1 ckd vss vss sg13_lv_nmos w=0.26u l=0.13u
+xpmi2 m mb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xnmi2 m mb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpmf1 mfp m vddp vddp sg13_lv_pmos w=0.15u l=0.2u
 xpmf2 mb clk_s mfp vddp sg13_lv_pmos w=0.15u l=0.13u
 xnmf2 mb ckb mfn vss sg13_lv_nmos w=0.15u l=0.13u
@@ -56,7 +74,8 @@ xnmf1 mfn m vss vss sg13_lv_nmos w=0.15u l=0.13u
 * slave, open while clk_s is low
 xnst q ckb m vss sg13_lv_nmos w=0.15u l=0.13u
 xpst q clk_s m vddp sg13_lv_pmos w=0.15u l=0.13u
-xqb q qb vddp vss inv wn=0.3u wp=0.6u
+xpqb qb q vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xnqb qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpsf1 sfp qb vddp vddp sg13_lv_pmos w=0.15u l=0.13u
 xpsf2 q ckb sfp vddp sg13_lv_pmos w=0.15u l=0.13u
 xnsf2 q clk_s sfn vss sg13_lv_nmos w=0.15u l=0.13u
@@ -68,7 +87,8 @@ xphi hp sdl vddp vddp sg13_lv_pmos w=0.15u l=0.13u
 xphc shb clk_s hp vddp sg13_lv_pmos w=0.15u l=0.13u
 xnhi shb sdl hn vss sg13_lv_nmos w=0.5u l=0.13u
 xnhc hn ckb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsh shb sh vddp vss inv wn=0.15u wp=0.6u
+xpsh sh shb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xnsh sh shb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xphf1 hfp sh vddp vddp sg13_lv_pmos w=0.15u l=0.2u
 xphf2 shb ckb hfp vddp sg13_lv_pmos w=0.15u l=0.13u
 xnhf2 shb clk_s hfn vss sg13_lv_nmos w=0.15u l=0.13u
@@ -85,10 +105,4 @@ xnx1 xn0 sh vss vss sg13_lv_nmos w=0.15u l=0.13u
 xnx2 err qb xn1 vss sg13_lv_nmos w=0.15u l=0.13u
 xnx3 xn1 shb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* estimated wire loads
-cwgbl gbl vss 2f
-cwsdl sdl vss 2f
-cwnd nd vss 1f
-cwclk clk_s vss 2f
-cwckb ckb vss 1f
 .ends slice_read

@@ -4,7 +4,8 @@ Design review of rf16x16
 The plan of the macro was reviewed before circuit work, by reviewers who saw only the
 specification, the locked limits and the plan, and a second review of the plan added cases
 S1 to S4. Each finding below has its failing case, its severity, the fix and the test or
-run that covers it. A finding whose part is not built yet says so, and its part is on the
+run that covers it. Findings F1 to F4 come from a review of the first landed schematic
+macro. A finding whose part is not built yet says so, and its part is on the
 pending list (signoff/pending).
 
 .. list-table::
@@ -118,3 +119,36 @@ pending list (signoff/pending).
        setup, hold and clock-to-output times measured on the transistor macro at slow and fast,
        and include them in the slack rows.
      - Not built yet: comes with the replay controller's flow script, on the pending list.
+   * - F1
+     - The landed macro in power-down at tt with every input held high: the read and write
+       flip-flops took their pins on transmission gates, whose PMOS junctions fed the collapsed
+       VDDP to 882 mV, and the pins supplied 1.07 uA while the leakage bench, counting VDD alone
+       with the inputs low, read 0.012 uA.
+     - serious
+     - Every input pin lands on a gate (an inverter on VDDP ahead of each input flip-flop and of
+       the write-enable latch), and the leakage bench counts the current of VDD and of every pin
+       driver together.
+     - Bench leakage with every input held low and held high (rows leakage_inputs_low and
+       leakage_inputs_high at tt, 0.5 uA each), and the wake bench with held inputs.
+   * - F2
+     - No run showed PD rising with the clock running: the rail's collapse, the outputs going to
+       0, and that no wordline rises and no bit is lost.
+     - serious
+     - A short entry bench at ss: PD rises after a rising edge that registers no access, with two
+       reads just before it and an access held on the pins after it.
+     - Bench entry at ss (rows entry_retention_errors, entry_wordline_peak,
+       entry_outputs_clear, entry_read_errors).
+   * - F3
+     - The checkerboard rows ask for the pattern and its inverse at every corner, and the inverse
+       ran at tt only, as a separate run that signoff started last.
+     - serious
+     - One run per corner writes the pattern over its inverse and then the inverse over the
+       pattern, reading in every write cycle the row written one cycle earlier.
+     - The locked checkerboard rows, one run at each corner.
+   * - F4
+     - The shortest bench of each block had not been run at the crossings of the specification's
+       ranges (slow and cold, fast and hot at low supply), so the corners could not count as
+       closed.
+     - minor
+     - Run those benches once outside CI, and mend or list what stops working.
+     - The record "Crossings of rf16x16", one run of each block bench at each crossing.

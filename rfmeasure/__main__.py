@@ -20,11 +20,11 @@ def read_list(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rfmeasure")
-    parser.add_argument("kind", choices=["checkerboard", "stored", "window", "mismatch", "wake"])
+    parser.add_argument("kind", choices=["checkerboard", "stored", "window", "mismatch", "wake", "entry"])
     parser.add_argument("file")
     parser.add_argument("--first", type=int, default=3, help="first write or read edge")
     parser.add_argument("--reads", help="window and mismatch: EDGE:BIT,...")
-    parser.add_argument("--rows", default="5,10", help="wake: rows read from the first edge on")
+    parser.add_argument("--rows", default="5,10", help="wake and entry: rows read from the first edge on")
     args = parser.parse_args(argv)
 
     try:
@@ -52,6 +52,28 @@ def main(argv=None):
                 "retention_errors": power.retention_errors(waves, pattern, vdd),
                 "flags": power.flags_raised(waves, vdd, 1),
                 "vddp_settle_ns": power.settle_time(waves, "xdut.vddp", pd_fall[0], 0.02) * 1e9,
+            }
+        elif args.kind == "entry":
+            pattern = logic_level_pattern(waves)
+            rows = [int(row) for row in args.rows.split(",")]
+            schedule = [(args.first + index, memory.checker_word(row, pattern))
+                        for index, row in enumerate(rows)]
+            pd_rise = waves.crossings("pd", vdd / 2, "rise")
+            if len(pd_rise) != 1:
+                raise WaveError(f"PD rises {len(pd_rise)} times")
+            edges = waves.crossings("clk", vdd / 2, "rise")
+            period = edges[1] - edges[0]
+            outputs = [f"rdata{bit}" for bit in range(memory.BITS)] + ["err"]
+            wordlines = [f"xdut.{kind}wl{row}" for kind in "rw" for row in range(memory.ROWS)]
+            errors, flags = memory.score_reads(waves, schedule, vdd)
+            figures = {
+                "read_errors": errors,
+                "read_flags": flags,
+                "retention_errors": power.retention_errors(waves, pattern, vdd),
+                "outputs_clear_cycles": power.clear_time(waves, outputs, pd_rise[0], 0.1 * vdd) / period,
+                "wordline_peak_mv": power.peak_after(waves, wordlines, pd_rise[0]) * 1e3,
+                "vddp_drop_mv": (waves.at("xdut.vddp", pd_rise[0]) - waves["xdut.vddp"][-1]) * 1e3,
+                "vddp_end_mv": float(waves["xdut.vddp"][-1]) * 1e3,
             }
         else:
             if not args.reads:

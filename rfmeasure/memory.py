@@ -16,12 +16,14 @@ def checker_word(row, pattern):
 def write_then_read_schedule(pattern, first_write):
     """Reads of the checkerboard run, as (issuing edge, expected word).
 
-    Row r is written at edge first_write + r, and every write cycle reads the row
-    written one cycle earlier. The first of them reads row 15 of the opposite
-    pattern, which the array holds at the start.
+    Row r is written with the pattern at edge first_write + r, and with its inverse
+    at edge first_write + 16 + r. Every write cycle reads the row written one cycle
+    earlier, and one more read follows the last write. The first read returns row
+    15 of the inverse, which the array holds at the start.
     """
     reads = [(first_write, checker_word(ROWS - 1, 1 - pattern))]
     reads += [(first_write + 1 + row, checker_word(row, pattern)) for row in range(ROWS)]
+    reads += [(first_write + 1 + ROWS + row, checker_word(row, 1 - pattern)) for row in range(ROWS)]
     return reads
 
 

@@ -78,3 +78,24 @@ def check_settled(waves, name, start, stop, tolerance):
     if drift > tolerance:
         raise WaveError(f"{name} moved {drift * 1e3:.1f} mV between {start} and {stop} s, so it had not settled")
     return drift
+
+
+def peak_after(waves, names, start):
+    """Highest value that any of the named signals reaches from start to the end of the run."""
+    after = waves.time >= start
+    if not after.any():
+        raise WaveError(f"the run ends before {start} s")
+    return max(float(np.max(waves[name][after])) for name in names)
+
+
+def clear_time(waves, names, start, level):
+    """Time after start from which every named signal stays below level to the end of the run."""
+    time = waves.time
+    last = start
+    for name in names:
+        high = np.nonzero((waves[name] >= level) & (time >= start))[0]
+        if len(high):
+            if high[-1] + 1 >= len(time):
+                raise WaveError(f"{name} is still at or above {level} V at the end of the run")
+            last = max(last, time[high[-1] + 1])
+    return last - start

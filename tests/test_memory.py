@@ -20,7 +20,7 @@ def steps(time, changes, slope=50e-12):
     return level
 
 
-def macro_waves(build, schedule, flip=None, flags=(), edges=22, middle=None):
+def macro_waves(build, schedule, flip=None, flags=(), edges=38, middle=None):
     """Waves of a macro that reads each word of a schedule, with optional faults."""
     rises, clock = clock_edges(FIRST, PERIOD, edges)
     signals = {"v(clk)": lambda t: ramp(t, clock), "v(vdd)": lambda t: 0 * t + VDD}
@@ -54,8 +54,10 @@ def test_first_read_of_a_run_returns_the_opposite_pattern():
     schedule = memory.write_then_read_schedule(0, 3)
     assert schedule[0] == (3, memory.checker_word(15, 1))
     assert schedule[1] == (4, memory.checker_word(0, 0))
-    assert schedule[-1] == (19, memory.checker_word(15, 0))
-    assert len(schedule) == 17
+    assert schedule[16] == (19, memory.checker_word(15, 0))
+    assert schedule[17] == (20, memory.checker_word(0, 1))
+    assert schedule[-1] == (35, memory.checker_word(15, 1))
+    assert len(schedule) == 33
 
 
 def test_stored_schedule():
@@ -89,12 +91,12 @@ def test_wrong_pattern_fails_every_bit(build):
     schedule = memory.write_then_read_schedule(0, 3)
     waves = macro_waves(build, schedule)
     errors, _ = memory.score_reads(waves, memory.write_then_read_schedule(1, 3), VDD)
-    assert errors == 17 * 16
+    assert errors == 33 * 16
 
 
 def test_run_too_short_for_the_last_flag_fails(build):
     schedule = memory.write_then_read_schedule(0, 3)
-    waves = macro_waves(build, schedule, edges=21)
+    waves = macro_waves(build, schedule, edges=37)
     with pytest.raises(WaveError):
         memory.score_reads(waves, schedule, VDD)
 

@@ -87,3 +87,45 @@ def test_check_settled(build):
     drifting = build(2e-9, {"r": lambda t: 0.2 + 0.1 * t / 2e-9})
     with pytest.raises(WaveError):
         power.check_settled(drifting, "r", 0, 1.9e-9, 5e-3)
+
+
+def pulses(build, first, second):
+    """Two lines, each a 0.5 V pulse from 2 to 3 ns at (first, second) times its own scale."""
+    return build(10e-9, {
+        "v(a)": lambda t: first * 0.5 * ((t > 2e-9) & (t < 3e-9)),
+        "v(b)": lambda t: second * 0.5 * ((t > 6e-9) & (t < 7e-9)),
+    }, step=10e-12)
+
+
+def test_peak_after_takes_the_highest_line_in_either_order(build):
+    assert power.peak_after(pulses(build, 1, 2), ["a", "b"], 1e-9) == pytest.approx(1.0)
+    assert power.peak_after(pulses(build, 2, 1), ["a", "b"], 1e-9) == pytest.approx(1.0)
+
+
+def test_peak_after_ignores_what_came_before_the_start(build):
+    assert power.peak_after(pulses(build, 2, 1), ["a", "b"], 4e-9) == pytest.approx(0.5)
+
+
+def test_peak_after_fails_past_the_end_and_on_a_missing_line(build):
+    waves = pulses(build, 1, 1)
+    with pytest.raises(WaveError):
+        power.peak_after(waves, ["a"], 20e-9)
+    with pytest.raises(WaveError):
+        power.peak_after(waves, ["a", "c"], 1e-9)
+
+
+def test_clear_time_waits_for_the_last_line_to_fall(build):
+    waves = pulses(build, 1, 1)
+    assert power.clear_time(waves, ["a", "b"], 1e-9, 0.25) == pytest.approx(6e-9, abs=20e-12)
+    assert power.clear_time(waves, ["b", "a"], 1e-9, 0.25) == pytest.approx(6e-9, abs=20e-12)
+    assert power.clear_time(waves, ["a"], 1e-9, 0.25) == pytest.approx(2e-9, abs=20e-12)
+
+
+def test_clear_time_is_zero_for_lines_already_low(build):
+    assert power.clear_time(pulses(build, 1, 1), ["a", "b"], 8e-9, 0.25) == 0
+
+
+def test_clear_time_fails_for_a_line_high_at_the_end(build):
+    waves = build(10e-9, {"v(a)": lambda t: 0.5 * (t > 2e-9)}, step=10e-12)
+    with pytest.raises(WaveError):
+        power.clear_time(waves, ["a"], 1e-9, 0.25)

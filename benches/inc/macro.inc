@@ -5,7 +5,9 @@
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 xck1 clksrc clkb vdrv 0 inv wn=1u wp=2u
-xck2 clkb clk vdrv 0 inv wn=2u wp=4u
+xck2 clkb clkdrv vdrv 0 inv wn=2u wp=4u
+* ammeter at the clock pin
+vclkpin clkdrv clk 0
 
 * source impedance of every other input
 rpd pdsrc pd {rsrc}

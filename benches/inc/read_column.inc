@@ -61,23 +61,23 @@ xflag err_b flag vdd 0 inv
 cl_flag flag 0 10f
 
 * estimated wire loads, as in the macro
-cw_rwl0 rwl0 0 8.3f
-cw_rwl1 rwl1 0 8.3f
-cw_rwl2 rwl2 0 8.3f
-cw_rwl3 rwl3 0 8.3f
-cw_rwl4 rwl4 0 8.3f
-cw_rwl5 rwl5 0 8.3f
-cw_rwl6 rwl6 0 8.3f
-cw_rwl7 rwl7 0 8.3f
-cw_rwl8 rwl8 0 8.3f
-cw_rwl9 rwl9 0 8.3f
-cw_rwl10 rwl10 0 8.3f
-cw_rwl11 rwl11 0 8.3f
-cw_rwl12 rwl12 0 8.3f
-cw_rwl13 rwl13 0 8.3f
-cw_rwl14 rwl14 0 8.3f
-cw_rwl15 rwl15 0 8.3f
-cw_clk_s clk_s 0 12.3f
-cw_pch_b pch_b 0 12.3f
-cw_sdl_rst sdl_rst 0 12.3f
+cw_rwl0 rwl0 0 12.2f
+cw_rwl1 rwl1 0 12.2f
+cw_rwl2 rwl2 0 12.2f
+cw_rwl3 rwl3 0 12.2f
+cw_rwl4 rwl4 0 12.2f
+cw_rwl5 rwl5 0 12.2f
+cw_rwl6 rwl6 0 12.2f
+cw_rwl7 rwl7 0 12.2f
+cw_rwl8 rwl8 0 12.2f
+cw_rwl9 rwl9 0 12.2f
+cw_rwl10 rwl10 0 12.2f
+cw_rwl11 rwl11 0 12.2f
+cw_rwl12 rwl12 0 12.2f
+cw_rwl13 rwl13 0 12.2f
+cw_rwl14 rwl14 0 12.2f
+cw_rwl15 rwl15 0 12.2f
+cw_clk_s clk_s 0 16.2f
+cw_pch_b pch_b 0 16.2f
+cw_sdl_rst sdl_rst 0 16.2f
 cw_err0 err0 0 5f

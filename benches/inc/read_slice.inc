@@ -34,9 +34,9 @@ xflag err_b flag vdd 0 inv
 cl_flag flag 0 10f
 
 * estimated wire loads, as in the macro
-cw_rwl0 rwl0 0 8.3f
-cw_rwl8 rwl8 0 8.3f
-cw_clk_s clk_s 0 12.3f
-cw_pch_b pch_b 0 12.3f
-cw_sdl_rst sdl_rst 0 12.3f
+cw_rwl0 rwl0 0 12.2f
+cw_rwl8 rwl8 0 12.2f
+cw_clk_s clk_s 0 16.2f
+cw_pch_b pch_b 0 16.2f
+cw_sdl_rst sdl_rst 0 16.2f
 cw_err0 err0 0 5f

@@ -1,0 +1,537 @@
+import math
+import os
+
+import klayout.db as db
+
+WIDTH = 3.81
+N_LEFT, P_RIGHT = 0.31, WIDTH - 0.31
+WELL_X = 1.8
+PSD_X = 2.4
+VSS_X, VDD_X = 0.235, WIDTH - 0.235
+TRACK = [0.675 + 0.49 * index for index in range(6)]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("slice_read")
+
+ACTIV, POLY, CONT, METAL1, VIA1, METAL2 = (layout.layer(number, 0) for number in (1, 5, 6, 8, 19, 10))
+NWELL, PSD = layout.layer(31, 0), layout.layer(14, 0)
+METAL1_PIN, METAL2_PIN = layout.layer(8, 2), layout.layer(10, 2)
+
+vias = {}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(layer).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+class Device:
+    pass
+
+
+# devices, gate horizontal, N on the left and P on the right
+
+def mos(kind, w, l, bottom):
+    cell = layout.create_cell(kind + "mos", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": "1"})
+    head = max(w, 0.3)
+    x0 = N_LEFT if kind == "n" else P_RIGHT - head
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, nm(x0 + head), nm(bottom))))
+    step = 0.34 if w >= 0.3 else 0.37
+    device = Device()
+    device.kind, device.w, device.l = kind, w, l
+    device.x0, device.x1 = x0, x0 + head
+    channel = (x0, x0 + head) if w >= 0.3 else (x0 + 0.075, x0 + 0.225)
+    device.poly_left, device.poly_right = channel[0] - 0.18, channel[1] + 0.18
+    device.low = bottom + 0.15
+    device.gate_y = bottom + step + l / 2
+    device.high = bottom + 2 * step + l - 0.15
+    device.bottom, device.top = bottom, bottom + 2 * step + l
+    return device
+
+
+def gate_step(w, l):
+    return (0.34 if w >= 0.3 else 0.37) + l / 2
+
+
+# transistors sharing heads, from the bottom up
+def stack(kind, sizes, bottom):
+    devices = []
+    for w, l in sizes:
+        device = mos(kind, w, l, bottom)
+        devices.append(device)
+        bottom = device.high - 0.15
+    return devices
+
+
+# wires
+
+def m1(x0, y0, x1, y1):
+    rect(METAL1, x0, y0, x1, y1)
+
+
+def via(x, y):
+    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    m1(x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+def on_track(net, index, y):
+    via(TRACK[index], y)
+    vias.setdefault((net, index), []).append(y)
+
+
+def jog(net, index0, index1, y):
+    rect(METAL2, TRACK[index0] - 0.1, y - 0.1, TRACK[index1] + 0.1, y + 0.1)
+    for index in (index0, index1):
+        vias.setdefault((net, index), []).append(y)
+
+
+def head_x(device):
+    inset = 0.02 if device.w < 0.3 else 0.0
+    return device.x0 + inset, device.x1 - inset
+
+
+def to_track(device, y, net, index):
+    x0, x1 = head_x(device)
+    if device.kind == "n":
+        m1(x0, y - 0.08, max(x1, TRACK[index] + 0.145), y + 0.08)
+    else:
+        m1(min(x0, TRACK[index] - 0.145), y - 0.08, x1, y + 0.08)
+    on_track(net, index, y)
+
+
+def to_rail(device, y):
+    x0, x1 = head_x(device)
+    if device.kind == "n":
+        m1(VSS_X - 0.145, y - 0.08, x1, y + 0.08)
+        via(VSS_X, y)
+    else:
+        m1(x0, y - 0.08, VDD_X + 0.145, y + 0.08)
+        via(VDD_X, y)
+
+
+def contact_pad(x, y, short=False):
+    rect(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    if short:
+        m1(x - 0.15, y - 0.105, x + 0.28, y + 0.105)
+    else:
+        m1(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+# gate contact, on the track unless x is given
+# A shift moves the contact off the gate line, away from a head wire that crosses its column.
+def gate(device, net, index=None, x=None, shift=0.0):
+    x = TRACK[index] if x is None else x
+    y_gate = device.gate_y
+    half = min(device.l, 0.13) / 2
+    if device.kind == "n":
+        rect(POLY, device.poly_right - 0.05, y_gate - half, x + 0.065, y_gate + half)
+    else:
+        rect(POLY, x - 0.065, y_gate - half, device.poly_left + 0.05, y_gate + half)
+    if abs(shift) > 0.2:
+        rect(POLY, x - 0.15, y_gate - half, x + 0.15, y_gate + shift)
+    contact_pad(x, y_gate + shift)
+    if index is not None:
+        if abs(x - TRACK[index]) > 0.001:
+            m1(min(x, TRACK[index]) - 0.145, y_gate + shift - 0.105, max(x, TRACK[index]) + 0.145, y_gate + shift + 0.105)
+        on_track(net, index, y_gate + shift)
+
+
+# A shared head with no wire of its own still needs the 0.09 um2 of Metal1 (M1.d).
+def internal(device, y):
+    x0, x1 = head_x(device)
+    half = max(0.08, math.ceil(0.0465 / (x1 - x0) * 200) / 200)
+    m1(x0, y - half, x1, y + half)
+
+
+def pin(net, x, y, layer=METAL1_PIN):
+    rect(layer, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    top.shapes(layer).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+
+# one poly line across an N and a P
+def shared_gate(n_device, p_device, net, index=None, x=None, shift=0.0, short=False):
+    x = TRACK[index] if x is None else x
+    y = n_device.gate_y
+    rect(POLY, n_device.poly_right - 0.05, y - 0.065, p_device.poly_left + 0.05, y + 0.065)
+    if abs(p_device.gate_y - y) > 0.001:
+        rect(POLY, x - 0.065, min(y, p_device.gate_y), x + 0.065, max(y, p_device.gate_y))
+        rect(POLY, x, p_device.gate_y - 0.065, p_device.poly_left + 0.05, p_device.gate_y + 0.065)
+    contact_pad(x, y + shift, short)
+    if index is not None:
+        on_track(net, index, y + shift)
+
+
+def strip(n_device, y_n, p_device, y_p):
+    m1(head_x(n_device)[0], min(y_n, y_p) - 0.08, head_x(p_device)[1], max(y_n, y_p) + 0.08)
+
+
+# N and P side by side, gates in line
+def pair(n_size, p_size, bottom):
+    steps = gate_step(*n_size), gate_step(*p_size)
+    n_device = mos("n", *n_size, bottom + max(steps) - steps[0])
+    p_device = mos("p", *p_size, bottom + max(steps) - steps[1])
+    return n_device, p_device
+
+
+taps = []
+
+
+# substrate and well ties, y is the top
+def tap_row(y):
+    for x0, x1, to_vss in ((N_LEFT, N_LEFT + 0.7, True), (P_RIGHT - 0.8, P_RIGHT - 0.1, False)):
+        rect(ACTIV, x0, y - 0.3, x1, y)
+        for x in (x0 + 0.1, x0 + 0.44):
+            rect(CONT, x, y - 0.23, x + 0.16, y - 0.07)
+        if to_vss:
+            rect(PSD, 0.0, y - 0.48, x1 + 0.18, y + 0.18)
+            m1(VSS_X - 0.145, y - 0.23, x1, y - 0.07)
+            via(VSS_X, y - 0.15)
+        else:
+            m1(x0, y - 0.23, VDD_X + 0.145, y - 0.07)
+            via(VDD_X, y - 0.15)
+    taps.append(y)
+    return y - 0.3
+
+
+GAP = 0.25
+y = 0.0
+
+# top taps
+y = tap_row(y) - GAP - 0.16
+
+
+# bitline precharge and keeper
+
+def bitline_pair(bottom, flip, net, index):
+    sizes = [(0.8, 0.13), (0.15, 0.8)]
+    devices = stack("p", sizes[::-1] if flip else sizes, bottom)
+    precharge, keeper = (devices[1], devices[0]) if flip else devices
+    middle = devices[0].high
+    to_rail(devices[0], devices[0].low)
+    to_rail(devices[1], devices[1].high)
+    to_track(devices[0], middle, net, index)
+    # Both bitline wires run to track 1, so the two pairs stay mirror images and load lbl0 and lbl1 alike.
+    m1(TRACK[1] - 0.145, middle - 0.08, P_RIGHT, middle + 0.08)
+    pin(net, P_RIGHT - 0.3, middle)
+    gate(precharge, "pch_b", 2, shift=0.155 if flip else -0.155)
+    gate(keeper, "nd", 4)
+    return devices
+
+
+lbl0_pair = bitline_pair(y - 2.05, False, "lbl0", 1)
+pin("pch_b", TRACK[2], lbl0_pair[0].gate_y - 0.155)
+y = y - 2.05 - GAP
+
+# merge NAND
+nand_n = stack("n", [(0.5, 0.13), (0.5, 0.13)], y - 1.32)
+nand_p = stack("p", [(0.6, 0.13), (0.6, 0.13)], y - 1.32)
+to_rail(nand_n[0], nand_n[0].low)
+to_rail(nand_p[0], nand_p[0].low)
+to_rail(nand_p[1], nand_p[1].high)
+to_track(nand_p[0], nand_p[0].high, "nd", 4)
+m1(N_LEFT, nand_n[1].high - 0.08, 2.3, nand_n[1].high + 0.08)
+m1(2.14, nand_p[0].high - 0.08, 2.3, nand_n[1].high + 0.08)
+m1(2.14, nand_p[0].high - 0.08, P_RIGHT, nand_p[0].high + 0.08)
+internal(nand_n[0], nand_n[0].high)
+shared_gate(nand_n[0], nand_p[0], "lbl1", 3, shift=-0.155)
+# A flat contact pad fits between the nd wire and the lbl1 poly line.
+shared_gate(nand_n[1], nand_p[1], "lbl0", 1, shift=-0.11, short=True)
+y = y - 1.32 - GAP
+
+lbl1_pair = bitline_pair(y - 2.05, True, "lbl1", 3)
+y = y - 2.05 - GAP
+
+# global bitline
+gbl_n = mos("n", 0.6, 0.13, y - 0.81)
+to_rail(gbl_n, gbl_n.low)
+to_track(gbl_n, gbl_n.high, "gbl", 5)
+gate(gbl_n, "nd", 4, shift=-0.155)
+y = y - 0.81 - GAP
+
+gbl_p = mos("p", 0.6, 0.13, y - 0.81)
+to_rail(gbl_p, gbl_p.low)
+to_track(gbl_p, gbl_p.high, "gbl", 5)
+gate(gbl_p, "pch_b", 2)
+y = y - 0.81 - GAP
+
+# local clock phase
+clock_n, clock_p = pair((0.3, 0.13), (0.6, 0.13), y - 0.87)
+to_rail(clock_n, clock_n.low)
+to_rail(clock_p, clock_p.low)
+strip(clock_n, clock_n.high, clock_p, clock_p.high)
+on_track("ckb", 4, clock_p.high)
+shared_gate(clock_n, clock_p, "clk_s", 2, shift=-0.155)
+pin("clk_s", TRACK[2], clock_n.gate_y - 0.155)
+y = min(clock_n.bottom, clock_p.bottom) - GAP
+
+# master feedback
+master_feedback_p = stack("p", [(0.15, 0.2), (0.15, 0.13)], y - 1.51)
+to_rail(master_feedback_p[0], master_feedback_p[0].low)
+to_track(master_feedback_p[1], master_feedback_p[1].high, "mb", 1)
+internal(master_feedback_p[0], master_feedback_p[0].high)
+gate(master_feedback_p[0], "m", 3)
+gate(master_feedback_p[1], "clk_s", 2, shift=-0.125)
+# The N stack takes the P stack's bottom row, where both heads run out to their rails.
+y = master_feedback_p[0].bottom + 0.3
+
+master_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
+to_rail(master_feedback_n[0], master_feedback_n[0].low)
+to_track(master_feedback_n[1], master_feedback_n[1].high, "mb", 1)
+internal(master_feedback_n[0], master_feedback_n[0].high)
+gate(master_feedback_n[0], "m", 3)
+gate(master_feedback_n[1], "ckb", 4)
+y = master_feedback_n[0].bottom - GAP
+
+# master inverter
+master_inverter_n, master_inverter_p = pair((0.15, 0.13), (0.6, 0.13), y - 0.87)
+to_rail(master_inverter_n, master_inverter_n.low)
+to_rail(master_inverter_p, master_inverter_p.low)
+strip(master_inverter_n, master_inverter_n.high, master_inverter_p, master_inverter_p.high)
+on_track("m", 3, master_inverter_p.high)
+shared_gate(master_inverter_n, master_inverter_p, "mb", 1, shift=-0.155)
+y = min(master_inverter_n.bottom, master_inverter_p.bottom) - GAP
+
+# slave transmission gate
+# It sits under the master inverter, so m stays short and q, which no capture waits for, takes the
+# long track down to the slave.
+pass_n = mos("n", 0.15, 0.13, y - 0.87)
+to_track(pass_n, pass_n.high, "m", 3)
+gate(pass_n, "ckb", 4, shift=0.125)
+y = pass_n.bottom + 0.3
+
+pass_p = mos("p", 0.15, 0.13, y - 0.87)
+strip(pass_n, pass_n.low, pass_p, pass_p.high)
+on_track("q", 0, pass_n.low)
+to_track(pass_p, pass_p.low, "m", 3)
+gate(pass_p, "clk_s", 2, shift=-0.125)
+y = pass_p.bottom - GAP
+
+# master input stage
+master_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
+to_rail(master_input_p[0], master_input_p[0].low)
+to_track(master_input_p[1], master_input_p[1].high, "mb", 1)
+internal(master_input_p[0], master_input_p[0].high)
+gate(master_input_p[0], "sdl", 3)
+gate(master_input_p[1], "ckb", 4, shift=-0.125)
+y = master_input_p[0].bottom + 0.3
+
+# The N side is two stacks in parallel: a wide one on clk_s, and a narrow one nearest the latch on the
+# delayed ckd, which keeps the master open a little past the pin's edge.
+master_input_far = stack("n", [(0.7, 0.13), (0.7, 0.13)], y - 1.32)
+to_track(master_input_far[0], master_input_far[0].low, "mb", 1)
+to_rail(master_input_far[1], master_input_far[1].high)
+gate(master_input_far[0], "sdl", 3)
+gate(master_input_far[1], "clk_s", 2)
+y = master_input_far[0].bottom - GAP
+
+master_input_n = stack("n", [(0.26, 0.13), (0.26, 0.13)], y - 1.44)
+to_track(master_input_n[0], master_input_n[0].low, "mb", 1)
+to_rail(master_input_n[1], master_input_n[1].high)
+gate(master_input_n[0], "sdl", 3)
+internal(master_input_n[0], master_input_n[0].high)
+gate(master_input_n[1], "ckd", x=TRACK[2])
+y = master_input_n[0].bottom - GAP
+
+# delayed clock of the master input
+# ckx and ckd run on Metal1 at the x of the clk_s track, under its wire, which has no via there.
+delay_out_n, delay_out_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
+to_rail(delay_out_n, delay_out_n.low)
+to_rail(delay_out_p, delay_out_p.low)
+strip(delay_out_n, delay_out_n.high, delay_out_p, delay_out_p.high)
+shared_gate(delay_out_n, delay_out_p, "ckx", x=TRACK[2], shift=-0.155)
+m1(TRACK[2] - 0.08, delay_out_n.high, TRACK[2] + 0.08, master_input_n[1].gate_y)
+y = min(delay_out_n.bottom, delay_out_p.bottom) - GAP
+
+delay_in_n, delay_in_p = pair((0.15, 0.13), (0.45, 0.13), y - 0.87)
+to_rail(delay_in_n, delay_in_n.low)
+to_rail(delay_in_p, delay_in_p.low)
+strip(delay_in_n, delay_in_n.high, delay_in_p, delay_in_p.high)
+shared_gate(delay_in_n, delay_in_p, "clk_s", 2, shift=-0.155)
+m1(TRACK[2] - 0.08, delay_in_n.high, TRACK[2] + 0.08, delay_out_n.gate_y - 0.155)
+y = min(delay_in_n.bottom, delay_in_p.bottom) - GAP
+
+# set-dominant latch
+# It is centred on its sdl taps, so the master and the shadow input gates see equal sdl wires.
+offsets = {"inverter": -0.87}
+offsets["keeper"] = offsets["inverter"] - GAP - 1.04
+offsets["set"] = offsets["keeper"] - GAP - 1.65
+offsets["reset"] = offsets["set"] - GAP - 1.32
+offsets["hold"] = offsets["reset"] - GAP - 0.87
+offsets["taps"] = offsets["hold"] - GAP - 0.16
+junction = (offsets["set"] + 0.66 + offsets["reset"] + 1.32 - 0.15) / 2
+above = GAP - junction
+below = junction - offsets["taps"] + 0.3 + GAP + 0.16
+latch_top = y - max(0.0, below - above)
+junction = round((junction + latch_top) * 200) / 200
+
+sdlb_n, sdlb_p = pair((0.15, 0.13), (0.3, 0.13), latch_top + offsets["inverter"])
+to_rail(sdlb_n, sdlb_n.low)
+to_rail(sdlb_p, sdlb_p.low)
+strip(sdlb_n, sdlb_n.high, sdlb_p, sdlb_p.high)
+on_track("sdlb", 1, sdlb_p.high)
+shared_gate(sdlb_n, sdlb_p, "sdl", 3, shift=-0.155)
+
+gbl_keeper = mos("p", 0.15, 0.3, latch_top + offsets["keeper"])
+to_track(gbl_keeper, gbl_keeper.low, "gbl", 5)
+to_rail(gbl_keeper, gbl_keeper.high)
+gate(gbl_keeper, "sdl", 3)
+
+set_p, hold_p = stack("p", [(1.2, 0.13), (0.15, 0.4)], latch_top + offsets["set"])
+to_rail(set_p, set_p.low)
+to_rail(hold_p, hold_p.high)
+to_track(set_p, set_p.high, "sdl", 3)
+gate(hold_p, "sdlb", 1)
+
+reset_n, gate_n = stack("n", [(0.7, 0.13), (0.7, 0.13)], latch_top + offsets["reset"])
+to_rail(reset_n, reset_n.low)
+to_track(reset_n, reset_n.high, "sn", 5)
+to_track(gate_n, gate_n.high, "sdl", 3)
+gate(reset_n, "sdl_rst", x=1.55, shift=-0.155)
+pin("sdl_rst", 1.55, reset_n.gate_y - 0.155)
+
+hold_n = mos("n", 0.15, 0.13, latch_top + offsets["hold"])
+to_track(hold_n, hold_n.low, "sn", 5)
+to_rail(hold_n, hold_n.high)
+gate(hold_n, "sdlb", 1, shift=0.125)
+
+# The set and gate transistors are too wide to share a row, so a poly bridge joins their gates
+# and gbl lands on the N side, where track 5 is free.
+bridge = 1.95
+gate(gate_n, "gbl", 5, shift=0.3)
+rect(POLY, bridge - 0.065, gate_n.gate_y, bridge + 0.065, set_p.gate_y)
+rect(POLY, bridge - 0.065, set_p.gate_y - 0.065, set_p.poly_left + 0.05, set_p.gate_y + 0.065)
+
+tap_row(latch_top + offsets["taps"])
+
+# shadow input stage, mirrored
+shadow_input_n = stack("n", [(0.5, 0.13), (0.5, 0.13)], round((2 * junction - master_input_n[0].gate_y - 0.915) * 200) / 200)
+to_rail(shadow_input_n[0], shadow_input_n[0].low)
+to_track(shadow_input_n[1], shadow_input_n[1].high, "shb", 1)
+internal(shadow_input_n[0], shadow_input_n[0].high)
+gate(shadow_input_n[1], "sdl", 3)
+gate(shadow_input_n[0], "ckb", 4)
+# The P stack mirrors the master's about the latch, which leaves a gap above it on the shadow side.
+mirror = 2 * junction - master_input_p[0].gate_y
+shadow_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], round((mirror - 1.005) * 1000) / 1000)
+to_track(shadow_input_p[0], shadow_input_p[0].low, "shb", 1)
+to_rail(shadow_input_p[1], shadow_input_p[1].high)
+internal(shadow_input_p[0], shadow_input_p[0].high)
+gate(shadow_input_p[1], "sdl", 3)
+gate(shadow_input_p[0], "clk_s", 2, shift=0.125)
+for master, shadow in ((master_input_p[0], shadow_input_p[1]), (master_input_n[0], shadow_input_n[1])):
+    assert abs(master.gate_y + shadow.gate_y - 2 * junction) < 1e-6
+y = shadow_input_p[0].bottom - GAP
+
+# shadow inverter
+shadow_inverter_n, shadow_inverter_p = pair((0.15, 0.13), (0.6, 0.13), y - 0.9)
+strip(shadow_inverter_n, shadow_inverter_n.low, shadow_inverter_p, shadow_inverter_p.low)
+on_track("sh", 3, shadow_inverter_p.low)
+to_rail(shadow_inverter_n, shadow_inverter_n.high)
+to_rail(shadow_inverter_p, shadow_inverter_p.high)
+shared_gate(shadow_inverter_n, shadow_inverter_p, "shb", 1, shift=0.155)
+y = min(shadow_inverter_n.bottom, shadow_inverter_p.bottom) - GAP
+
+# shadow feedback
+shadow_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.51)
+shadow_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.2)], y - 1.51)
+strip(shadow_feedback_n[0], shadow_feedback_n[0].low, shadow_feedback_p[0], shadow_feedback_p[0].low)
+on_track("shb", 1, shadow_feedback_p[0].low)
+to_rail(shadow_feedback_n[1], shadow_feedback_n[1].high)
+to_rail(shadow_feedback_p[1], shadow_feedback_p[1].high)
+internal(shadow_feedback_n[0], shadow_feedback_n[0].high)
+internal(shadow_feedback_p[0], shadow_feedback_p[0].high)
+gate(shadow_feedback_n[0], "clk_s", 2, shift=0.125)
+gate(shadow_feedback_p[0], "ckb", 4, shift=0.125)
+shared_gate(shadow_feedback_n[1], shadow_feedback_p[1], "sh", 3)
+y = shadow_feedback_p[0].bottom - GAP
+
+# slave feedback
+slave_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
+slave_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
+to_rail(slave_feedback_n[0], slave_feedback_n[0].low)
+to_rail(slave_feedback_p[0], slave_feedback_p[0].low)
+strip(slave_feedback_n[1], slave_feedback_n[1].high, slave_feedback_p[1], slave_feedback_p[1].high)
+on_track("q", 5, slave_feedback_p[1].high)
+on_track("q", 0, slave_feedback_p[1].high)
+internal(slave_feedback_n[0], slave_feedback_n[0].high)
+internal(slave_feedback_p[0], slave_feedback_p[0].high)
+gate(slave_feedback_n[1], "clk_s", 2, shift=-0.125)
+gate(slave_feedback_p[1], "ckb", 4, shift=-0.125)
+shared_gate(slave_feedback_n[0], slave_feedback_p[0], "qb", x=TRACK[3], shift=-0.125)
+y = slave_feedback_n[0].bottom - GAP
+
+# slave inverter
+qb_n, qb_p = pair((0.3, 0.13), (0.6, 0.13), y - 0.81)
+to_rail(qb_n, qb_n.low)
+to_rail(qb_p, qb_p.low)
+strip(qb_n, qb_n.high, qb_p, qb_p.high)
+m1(TRACK[3] - 0.08, qb_p.high, TRACK[3] + 0.08, slave_feedback_n[0].gate_y - 0.125)
+on_track("qb", 2, qb_p.high)
+pin("qb", 1.2, qb_p.high)
+# The wide P head leaves no room for a via beside the q contact, so q drops below the inverter.
+shared_gate(qb_n, qb_p, "q", x=2.3, shift=-0.155)
+drop = min(qb_n.bottom, qb_p.bottom) - 0.25
+m1(2.22, drop, 2.38, qb_n.gate_y - 0.155)
+m1(2.22, drop - 0.105, TRACK[4], drop + 0.105)
+on_track("q", 4, drop)
+jog("q", 4, 5, drop)
+y = drop - GAP
+
+# error gate, err = not (q sh + qb shb)
+error_p = stack("p", [(0.3, 0.13)] * 4, y - 2.34)
+to_rail(error_p[0], error_p[0].low)
+to_track(error_p[0], error_p[0].high, "xp", 5)
+to_track(error_p[1], error_p[1].high, "err", 0)
+to_track(error_p[2], error_p[2].high, "xp", 5)
+to_rail(error_p[3], error_p[3].high)
+gate(error_p[0], "q", 4)
+gate(error_p[1], "qb", 2, shift=-0.155)
+gate(error_p[2], "shb", 1, shift=0.155)
+gate(error_p[3], "sh", 3)
+y = error_p[0].bottom + 0.3
+
+error_n = stack("n", [(0.15, 0.13)] * 4, y - 2.58)
+to_rail(error_n[0], error_n[0].low)
+to_track(error_n[1], error_n[1].high, "err", 0)
+to_rail(error_n[3], error_n[3].high)
+internal(error_n[0], error_n[0].high)
+internal(error_n[2], error_n[2].high)
+gate(error_n[0], "sh", 3)
+gate(error_n[1], "q", 4)
+gate(error_n[2], "qb", 2)
+gate(error_n[3], "shb", 1)
+pin("err", N_LEFT + 0.15, error_n[1].high)
+y = error_n[0].bottom - GAP - 0.16
+
+# bottom taps
+y = tap_row(y)
+bottom = y - 0.35
+ceiling = 0.35
+
+# tracks and rails
+for (net, index), points in sorted(vias.items()):
+    rect(METAL2, TRACK[index] - 0.1, min(points) - 0.145, TRACK[index] + 0.1, max(points) + 0.145)
+rect(METAL2, 0.105, bottom, 0.365, ceiling)
+rect(METAL2, WIDTH - 0.365, bottom, WIDTH - 0.105, ceiling)
+pin("vss", 0.235, bottom + 1.0, METAL2_PIN)
+pin("vddp", WIDTH - 0.235, bottom + 1.0, METAL2_PIN)
+
+# well and implant
+rect(NWELL, WELL_X, bottom, WIDTH, ceiling)
+# The implant runs through the tap rows beside the well tie, so it merges with the next slice's substrate tie.
+implant = db.Region(db.Box(nm(PSD_X), nm(bottom), nm(WIDTH), nm(ceiling)))
+for tap in taps:
+    lower = bottom if tap - 0.8 < bottom else tap - 0.48
+    upper = ceiling if tap + 0.5 > ceiling else tap + 0.18
+    implant -= db.Region(db.Box(nm(PSD_X), nm(lower), nm(P_RIGHT - 0.07), nm(upper)))
+top.shapes(PSD).insert(implant)
+
+top.transform(db.Trans(0, -nm(bottom)))
+os.makedirs("build/layout", exist_ok=True)
+layout.write("build/layout/slice_read.gds")

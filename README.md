@@ -53,39 +53,23 @@ After PD falls, the macro holds its wordlines, outputs and enable registers clea
 edge of CLK, counted in the always-on domain. The first read or write may be registered at the third rising
 edge after PD falls.
 
-## Results
+## Layout
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet). Unless
-the last column says otherwise, it comes from the whole sign-off run of commit fa8f7fe (`make check` in
-a clean clone), which failed only because its checkerboard run at sf did not get past the operating point in
-60 minutes; the next row shows the checkerboard after that fix. "Worst" is the worst value over the corners
-that the row names.
+The read slice, slice_read, is drawn by `layout/slice_read.py` with klayout.db and the kit's device PCells,
+and it is extracted (capacitance only) and simulated inside the otherwise schematic macro. The cell is
+3.81 um wide and 48.92 um tall (186.4 um2). Sixteen slices abut at a 3.81 um pitch under the array, wider
+than the 2.6 um that an 8T cell needs, because the master input stage and the set-dominant latch need six
+vertical signals at once (clk_s, ckb, sdl, m, mb, gbl) besides the two rails, and only four Metal2 tracks
+with room for vias fit at 2.6 um. The macro's wordline and slice-wide control wire loads are estimated for the
+3.81 um pitch. Reaching 2.6 um would take the clock spine to Metal3.
 
-| Figure | Limit | Worst | At | Run |
-|---|---|---|---|---|
-| Checkerboard, wrong bits and flags (pattern) | 0 and 0 | 0 and 0 | tt, ss, ff, fs | sign-off run |
-| Checkerboard, wrong bits and flags (pattern) | 0 and 0 | 0 and 0 | every corner, sf included | checkerboard bench of commit de1e08e, which starts from the collapsed state (`signoff sim` at each corner) |
-| Checkerboard, wrong bits and flags (inverse) | 0 and 0 | 0 and 0 | tt | sign-off run, and the bench of commit de1e08e |
-| Checkerboard reads at 300 MHz (stretch) | 0 and 0 | 0 and 0 | tt | sign-off run |
-| Read access, clock to latch output | 1.2 ns at tt | 1.038 ns | tt | sign-off run |
-| Read access, every corner | 2.0 ns | 1.671 ns | ss | sign-off run |
-| Access change with the step halved | under 2% | 0.51% | ff | sign-off run |
-| Window: early flags, late reads unflagged, wrong reads unflagged | 0 each | 0 each | every corner | sign-off run |
-| Window: early and late reads in the sweep | at least 3 each | 7 and 5 | every corner | sign-off run |
-| Mismatch escapes, 100 samples at -40 and 125 C | 0 | 0 | ss | sign-off run |
-| Mismatch window slack | at least 0 | 3.44 ns | ss | sign-off run |
-| Power-down exit to first correct read | 20 ns | 18.12 ns | ss, inputs low and held high | sign-off run |
-| Retention errors across power-down | 0 | 0 | ss | sign-off run |
-| Power-down leakage | 0.5 uA | 0.012 uA | tt, 27 C | sign-off run |
-| Power-down leakage (stretch) | 5 uA | 3.37 uA | ff, 125 C | sign-off run |
-| Read energy, WEN low | 4 pJ | 1.79 pJ | tt | sign-off run |
-| Read energy with a write in the cycle | none | 2.60 pJ | tt | sign-off run |
-| Main flip-flop capture point before its clock edge | 20 to 80 ps | 33.1 to 70.6 ps | ff to ss | sign-off run |
-| Header drop with the clock running | 15 mV | 9.4 mV | ss | sign-off run |
-| PD falling to VDDP settled | 8 ns | 4.50 ns | ss | sign-off run |
+![slice_read, top of the cell to the left](doc/slice_read.png)
 
-The whole macro has 4,301 transistors (`make count`), under the 4,500 that keep the whole-macro
-runs inside their time limit.
+The main flip-flop and the shadow latch hang off one clock spine (clk_s and its local inverse ckb), and the
+set-dominant latch sits midway between their input stages, so both see sdl through wires of equal length.
+The two local bitline precharge and keeper pairs are mirror images. `make layout` writes the GDS into
+build/layout, and `make pictures` redraws the PNG from it.
+
 
 ## Running it
 

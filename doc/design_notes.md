@@ -69,9 +69,12 @@ at -40 C then resets the latch to 0 about 200 ps after GBL rises (rerun of that 
 The wake bench with REN, WEN, the write address and data held high through power-down (held = 1, ss)
 settled VDDP at 844 mV in power-down, against 233 mV with the inputs low. The input flip-flops take their
 pins straight onto transmission gates, whose PMOS junctions then conduct from the pin into the collapsed
-rail, so the current comes from the core's drivers rather than from VDD. The wake and retention rows still
-pass in that run. The fix (isolating the address, enable and data pins in the always-on domain, or a port
-rule that these inputs are low while PD is high) is on the pending list.
+rail, so the current comes from the core's drivers rather than from VDD. Every pin now lands on a
+gate: a minimum inverter on VDDP ahead of each address and data flip-flop (whose outputs are taken in the
+other sense), two for REN and WEN (whose registers clear to 0), and one ahead of the write-enable latch in
+clock_gen, which stores the complement. The leakage bench now counts VDD and every pin driver together. At
+tt with the clock and every input held high it reads 0.0120 uA, with VDDP at 185 mV, against 0.0119 uA and
+159 mV with everything low (`signoff sim` of the leakage bench at tt, held = 0 and 1).
 
 ## Operating point of the collapsed periphery at sf
 In the sign-off run of commit fa8f7fe the checkerboard at sf spent its whole 60 minutes in the operating
@@ -82,3 +85,22 @@ from the stored array and every other node at 0, the collapsed state itself, whi
 at sf in 42 s. With that start the checkerboard bench of commit de1e08e wrote and read with no wrong bit
 and no flag at all five corners, in 11 to 17 minutes a run. The wake and leakage benches keep their operating-point start, which converges at the corners
 they run (tt, ss, and ff at 125 C), because their rows depend on the settled power-down rail.
+
+## Read slice wider than the array pitch
+The array's wire loads assumed a 2.6 um column. The drawn slice_read needs 3.81 um: the master input stage
+and the latch need six vertical signals at once (clk_s, ckb, sdl, m, mb, gbl) besides the VSS and VDDP rails,
+and only four Metal2 tracks with room for vias fit between the rails at 2.6 um. The wordline, clock, precharge
+and latch-reset wire loads of the macro and its benches were recomputed for a 3.81 um pitch (12.2 fF per
+wordline, 16.2 fF per slice-wide control). Reaching 2.6 um would take the spine signals to Metal3.
+
+## Capture point of the extracted slice
+The first drawn slice_read passed DRC and LVS, but its extracted capture point was 140 ps at ss, 128 ps at sf
+and 84 ps at tt, against 20 to 80 ps (capture bench of the slice_read sign-off configuration). The schematic
+had read 71 ps at ss. Runs of the extracted netlist with single changes showed the cause: m, the master's
+output, ran 20 um down the cell to the slave and carried 10 fF, with about 1 fF of coupling each to sdlb and
+shb, which fall as sdl rises, so m rose late and the clocked pull-up restored mb after the clock fell.
+Removing m's wire capacitance alone gave 100 ps; a wider master inverter, a wider local clock inverter or a
+longer feedback pull-up alone moved it by under 5 ps. The slave transmission gate now sits under the master
+inverter, so m is short and q takes the long track; the master's N input is two 0.7 um stacks in parallel
+(the widest the column takes), the set device is 1.2 um so sdl rises faster through its 6 fF of wire, and
+the local clock inverter is twice as wide for the 9 fF ckb spine.
