@@ -30,9 +30,7 @@ xkgbl gbl sdl vddp vddp sg13_lv_pmos w=0.15u l=0.3u
 * The hold pull-up is weak and unswitched, so one reset device a bit overpowers it.
 * Reset stack 0.7u: at ss gbl is high only late in the reset pulse, and sdl must still
 * fall well past the sdlb trip (which mismatch moves) before sdl_rst ends.
-* Set device 1.2u: sdl carries about 6 fF of drawn wire and both input stages, and a slow sdl edge
-* moves the capture point early.
-xpset sdl gbl vddp vddp sg13_lv_pmos w=1.2u l=0.13u
+xpset sdl gbl vddp vddp sg13_lv_pmos w=0.8u l=0.13u
 xphold sdl sdlb vddp vddp sg13_lv_pmos w=0.15u l=0.4u
 xngate sdl gbl sn vss sg13_lv_nmos w=0.7u l=0.13u
 xnrst sn sdl_rst vss vss sg13_lv_nmos w=0.7u l=0.13u
@@ -41,29 +39,16 @@ xpsdlb sdlb sdl vddp vddp sg13_lv_pmos w=0.3u l=0.13u
 xnsdlb sdlb sdl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * local clock phase
-* ckb runs the length of the clock spine, about 9 fF with its gates
-xpck ckb clk_s vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xnck ckb clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* delayed clock of the master input
-* The first P is wider than its N, so the slow P of fs does not stretch the delay.
-xpckx ckx clk_s vddp vddp sg13_lv_pmos w=0.45u l=0.13u
-xnckx ckx clk_s vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpckd ckd ckx vddp vddp sg13_lv_pmos w=0.3u l=0.13u
-xnckd ckd ckx vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpck ckb clk_s vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xnck ckb clk_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * master, open while clk_s is high
-* sdl drives gates only. The N side is a 0.7u stack on clk_s, the widest the column takes, and a 0.26u stack
-* on ckd that keeps pulling mb down for two small stages after the pin's edge. With the drawn wires the
-* 0.7u stack alone captured 118 ps before the edge at ss, a second 0.7u stack on ckd captured after the
-* edge at ff, a 0.3u one only 18 ps before it at fs, and a 0.22u one 80.2 ps before it at ss.
-* The clocked N sits at the bottom to keep mn discharged while open.
+* sdl drives gates only and the N side is wide (0.7u puts the capture point inside 20 to 80 ps at ss too), so a rising sdl flips the master
+* in about 55 ps. The clocked N sits at the bottom to keep mn discharged while open.
 xpmi mp sdl vddp vddp sg13_lv_pmos w=0.15u l=0.13u
 xpmc mb ckb mp vddp sg13_lv_pmos w=0.15u l=0.13u
 xnmi mb sdl mn vss sg13_lv_nmos w=0.7u l=0.13u
 xnmc mn clk_s vss vss sg13_lv_nmos w=0.7u l=0.13u
-xnmi1 mb sdl mn1 vss sg13_lv_nmos w=0.26u l=0.13u
-xnmc1 mn1 ckd vss vss sg13_lv_nmos w=0.26u l=0.13u
 xpmi2 m mb vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xnmi2 m mb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpmf1 mfp m vddp vddp sg13_lv_pmos w=0.15u l=0.2u

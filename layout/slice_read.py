@@ -261,7 +261,7 @@ gate(gbl_p, "pch_b", 2)
 y = y - 0.81 - GAP
 
 # local clock phase
-clock_n, clock_p = pair((0.3, 0.13), (0.6, 0.13), y - 0.87)
+clock_n, clock_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
 to_rail(clock_n, clock_n.low)
 to_rail(clock_p, clock_p.low)
 strip(clock_n, clock_n.high, clock_p, clock_p.high)
@@ -294,23 +294,9 @@ to_rail(master_inverter_n, master_inverter_n.low)
 to_rail(master_inverter_p, master_inverter_p.low)
 strip(master_inverter_n, master_inverter_n.high, master_inverter_p, master_inverter_p.high)
 on_track("m", 3, master_inverter_p.high)
+on_track("m", 0, master_inverter_p.high)
 shared_gate(master_inverter_n, master_inverter_p, "mb", 1, shift=-0.155)
 y = min(master_inverter_n.bottom, master_inverter_p.bottom) - GAP
-
-# slave transmission gate
-# It sits under the master inverter, so m stays short and q, which no capture waits for, takes the
-# long track down to the slave.
-pass_n = mos("n", 0.15, 0.13, y - 0.87)
-to_track(pass_n, pass_n.high, "m", 3)
-gate(pass_n, "ckb", 4, shift=0.125)
-y = pass_n.bottom + 0.3
-
-pass_p = mos("p", 0.15, 0.13, y - 0.87)
-strip(pass_n, pass_n.low, pass_p, pass_p.high)
-on_track("q", 0, pass_n.low)
-to_track(pass_p, pass_p.low, "m", 3)
-gate(pass_p, "clk_s", 2, shift=-0.125)
-y = pass_p.bottom - GAP
 
 # master input stage
 master_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
@@ -321,40 +307,12 @@ gate(master_input_p[0], "sdl", 3)
 gate(master_input_p[1], "ckb", 4, shift=-0.125)
 y = master_input_p[0].bottom + 0.3
 
-# The N side is two stacks in parallel: a wide one on clk_s, and a narrow one nearest the latch on the
-# delayed ckd, which keeps the master open a little past the pin's edge.
-master_input_far = stack("n", [(0.7, 0.13), (0.7, 0.13)], y - 1.32)
-to_track(master_input_far[0], master_input_far[0].low, "mb", 1)
-to_rail(master_input_far[1], master_input_far[1].high)
-gate(master_input_far[0], "sdl", 3)
-gate(master_input_far[1], "clk_s", 2)
-y = master_input_far[0].bottom - GAP
-
-master_input_n = stack("n", [(0.26, 0.13), (0.26, 0.13)], y - 1.44)
+master_input_n = stack("n", [(0.7, 0.13), (0.7, 0.13)], y - 1.32)
 to_track(master_input_n[0], master_input_n[0].low, "mb", 1)
 to_rail(master_input_n[1], master_input_n[1].high)
 gate(master_input_n[0], "sdl", 3)
-internal(master_input_n[0], master_input_n[0].high)
-gate(master_input_n[1], "ckd", x=TRACK[2])
+gate(master_input_n[1], "clk_s", 2)
 y = master_input_n[0].bottom - GAP
-
-# delayed clock of the master input
-# ckx and ckd run on Metal1 at the x of the clk_s track, under its wire, which has no via there.
-delay_out_n, delay_out_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
-to_rail(delay_out_n, delay_out_n.low)
-to_rail(delay_out_p, delay_out_p.low)
-strip(delay_out_n, delay_out_n.high, delay_out_p, delay_out_p.high)
-shared_gate(delay_out_n, delay_out_p, "ckx", x=TRACK[2], shift=-0.155)
-m1(TRACK[2] - 0.08, delay_out_n.high, TRACK[2] + 0.08, master_input_n[1].gate_y)
-y = min(delay_out_n.bottom, delay_out_p.bottom) - GAP
-
-delay_in_n, delay_in_p = pair((0.15, 0.13), (0.45, 0.13), y - 0.87)
-to_rail(delay_in_n, delay_in_n.low)
-to_rail(delay_in_p, delay_in_p.low)
-strip(delay_in_n, delay_in_n.high, delay_in_p, delay_in_p.high)
-shared_gate(delay_in_n, delay_in_p, "clk_s", 2, shift=-0.155)
-m1(TRACK[2] - 0.08, delay_in_n.high, TRACK[2] + 0.08, delay_out_n.gate_y - 0.155)
-y = min(delay_in_n.bottom, delay_in_p.bottom) - GAP
 
 # set-dominant latch
 # It is centred on its sdl taps, so the master and the shadow input gates see equal sdl wires.
@@ -369,6 +327,7 @@ above = GAP - junction
 below = junction - offsets["taps"] + 0.3 + GAP + 0.16
 latch_top = y - max(0.0, below - above)
 junction = round((junction + latch_top) * 200) / 200
+reach = master_input_n[0].bottom - junction
 
 sdlb_n, sdlb_p = pair((0.15, 0.13), (0.3, 0.13), latch_top + offsets["inverter"])
 to_rail(sdlb_n, sdlb_n.low)
@@ -382,7 +341,7 @@ to_track(gbl_keeper, gbl_keeper.low, "gbl", 5)
 to_rail(gbl_keeper, gbl_keeper.high)
 gate(gbl_keeper, "sdl", 3)
 
-set_p, hold_p = stack("p", [(1.2, 0.13), (0.15, 0.4)], latch_top + offsets["set"])
+set_p, hold_p = stack("p", [(0.8, 0.13), (0.15, 0.4)], latch_top + offsets["set"])
 to_rail(set_p, set_p.low)
 to_rail(hold_p, hold_p.high)
 to_track(set_p, set_p.high, "sdl", 3)
@@ -410,15 +369,15 @@ rect(POLY, bridge - 0.065, set_p.gate_y - 0.065, set_p.poly_left + 0.05, set_p.g
 tap_row(latch_top + offsets["taps"])
 
 # shadow input stage, mirrored
-shadow_input_n = stack("n", [(0.5, 0.13), (0.5, 0.13)], round((2 * junction - master_input_n[0].gate_y - 0.915) * 200) / 200)
+shadow_input_n = stack("n", [(0.5, 0.13), (0.5, 0.13)], junction - reach - 1.32)
 to_rail(shadow_input_n[0], shadow_input_n[0].low)
 to_track(shadow_input_n[1], shadow_input_n[1].high, "shb", 1)
 internal(shadow_input_n[0], shadow_input_n[0].high)
 gate(shadow_input_n[1], "sdl", 3)
 gate(shadow_input_n[0], "ckb", 4)
-# The P stack mirrors the master's about the latch, which leaves a gap above it on the shadow side.
-mirror = 2 * junction - master_input_p[0].gate_y
-shadow_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], round((mirror - 1.005) * 1000) / 1000)
+y = shadow_input_n[0].bottom + 0.3
+
+shadow_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
 to_track(shadow_input_p[0], shadow_input_p[0].low, "shb", 1)
 to_rail(shadow_input_p[1], shadow_input_p[1].high)
 internal(shadow_input_p[0], shadow_input_p[0].high)
@@ -451,6 +410,19 @@ gate(shadow_feedback_p[0], "ckb", 4, shift=0.125)
 shared_gate(shadow_feedback_n[1], shadow_feedback_p[1], "sh", 3)
 y = shadow_feedback_p[0].bottom - GAP
 
+# slave transmission gate
+pass_n = mos("n", 0.15, 0.13, y - 0.87)
+to_track(pass_n, pass_n.low, "m", 0)
+to_track(pass_n, pass_n.high, "q", 5)
+gate(pass_n, "ckb", 4, shift=-0.125)
+y = pass_n.bottom + 0.3
+
+pass_p = mos("p", 0.15, 0.13, y - 0.87)
+to_track(pass_p, pass_p.low, "m", 0)
+to_track(pass_p, pass_p.high, "q", 5)
+gate(pass_p, "clk_s", 2, shift=0.125)
+y = pass_p.bottom - GAP
+
 # slave feedback
 slave_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
 slave_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
@@ -458,7 +430,6 @@ to_rail(slave_feedback_n[0], slave_feedback_n[0].low)
 to_rail(slave_feedback_p[0], slave_feedback_p[0].low)
 strip(slave_feedback_n[1], slave_feedback_n[1].high, slave_feedback_p[1], slave_feedback_p[1].high)
 on_track("q", 5, slave_feedback_p[1].high)
-on_track("q", 0, slave_feedback_p[1].high)
 internal(slave_feedback_n[0], slave_feedback_n[0].high)
 internal(slave_feedback_p[0], slave_feedback_p[0].high)
 gate(slave_feedback_n[1], "clk_s", 2, shift=-0.125)

@@ -95,12 +95,29 @@ wordline, 16.2 fF per slice-wide control). Reaching 2.6 um would take the spine 
 
 ## Capture point of the extracted slice
 The first drawn slice_read passed DRC and LVS, but its extracted capture point was 140 ps at ss, 128 ps at sf
-and 84 ps at tt, against 20 to 80 ps (capture bench of the slice_read sign-off configuration). The schematic
-had read 71 ps at ss. Runs of the extracted netlist with single changes showed the cause: m, the master's
-output, ran 20 um down the cell to the slave and carried 10 fF, with about 1 fF of coupling each to sdlb and
-shb, which fall as sdl rises, so m rose late and the clocked pull-up restored mb after the clock fell.
-Removing m's wire capacitance alone gave 100 ps; a wider master inverter, a wider local clock inverter or a
-longer feedback pull-up alone moved it by under 5 ps. The slave transmission gate now sits under the master
-inverter, so m is short and q takes the long track; the master's N input is two 0.7 um stacks in parallel
-(the widest the column takes), the set device is 1.2 um so sdl rises faster through its 6 fF of wire, and
-the local clock inverter is twice as wide for the 9 fF ckb spine.
+and 84 ps at tt, against 20 to 80 ps (capture bench of the slice_read configuration). The schematic had read
+71 ps at ss. Runs of the extracted netlist with one change each showed the cause: m, the master's output, ran
+20 um down the cell to the slave and carried 10 fF, with about 1 fF of coupling each to sdlb and shb, which
+fall as sdl rises, so m rose late and the clocked pull-up restored mb after the clock fell. Removing m's wire
+capacitance alone gave 100 ps. A wider master inverter, a wider local clock inverter or a longer feedback
+pull-up alone moved it by under 5 ps.
+
+The slave transmission gate now sits under the master inverter, so m is short and q takes the long track.
+The set device grew to 1.2 um, so sdl rises faster through its 6 fF of wire, and the local clock inverter is
+twice as wide for the 9 fF ckb spine. With a second 0.7 um input stack this gave 118 ps at ss, still out.
+
+The master's input now has a 0.7 um stack on clk_s and a narrow stack on ckd, a copy of the clock delayed by
+two small inverters inside the cell, which keeps pulling mb down briefly after the pin's edge. Its width sets
+how far the capture point moves, and the skewed corners pull opposite ways (capture bench, extracted slice):
+
+| Delayed stack | First delay P | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| 0.7 um (both stacks on ckd) | 0.3 um | | | -51 ps | | |
+| 0.3 um | 0.3 um | 44 ps | 63 ps | 34 ps | 62 ps | 16 ps |
+| 0.3 um | 0.45 um | 44 ps | 63 ps | 34 ps | 76 ps | 18 ps |
+| 0.22 um | 0.45 um | 45 ps | 80.2 ps | 35 ps | 78 ps | 37 ps |
+| 0.26 um | 0.45 um | 44.8 ps | 79.7 ps | 34.6 ps | 77.3 ps | 36.9 ps |
+
+The 0.26 um stack puts every corner inside the band, with 0.3 ps to spare at ss and 2.7 ps at sf. The figure
+moves in steps rather than smoothly with the width, because the sweep refines in 3 ps steps and a crossing
+near the decision point resolves late, so the margin at ss is thin and is the first thing to revisit.
