@@ -39,13 +39,8 @@ def main(argv=None):
             errors, flags = memory.score_reads(waves, schedule, vdd)
             figures = {"errors": errors, "flags": flags, "reads": len(schedule)}
         elif args.kind == "wake":
-            pattern = logic_level_pattern(waves)
-            rows = [int(row) for row in args.rows.split(",")]
-            schedule = [(args.first + index, memory.checker_word(row, pattern))
-                        for index, row in enumerate(rows)]
-            pd_fall = waves.crossings("pd", vdd / 2, "fall")
-            if len(pd_fall) != 1:
-                raise WaveError(f"PD falls {len(pd_fall)} times")
+            pattern, schedule = row_reads(waves, args)
+            pd_fall = single_edge(waves, "pd", vdd, "fall")
             power.check_settled(waves, "xdut.vddp", waves.time[0], pd_fall[0], 5e-3)
             figures = {
                 "exit_to_read_ns": power.exit_to_read(waves, schedule, vdd) * 1e9,
@@ -54,13 +49,8 @@ def main(argv=None):
                 "vddp_settle_ns": power.settle_time(waves, "xdut.vddp", pd_fall[0], 0.02) * 1e9,
             }
         elif args.kind == "entry":
-            pattern = logic_level_pattern(waves)
-            rows = [int(row) for row in args.rows.split(",")]
-            schedule = [(args.first + index, memory.checker_word(row, pattern))
-                        for index, row in enumerate(rows)]
-            pd_rise = waves.crossings("pd", vdd / 2, "rise")
-            if len(pd_rise) != 1:
-                raise WaveError(f"PD rises {len(pd_rise)} times")
+            pattern, schedule = row_reads(waves, args)
+            pd_rise = single_edge(waves, "pd", vdd, "rise")
             edges = waves.crossings("clk", vdd / 2, "rise")
             period = edges[1] - edges[0]
             outputs = [f"rdata{bit}" for bit in range(memory.BITS)] + ["err"]
@@ -92,6 +82,21 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
+
+
+def row_reads(waves, args):
+    """The stored pattern and the reads of --rows, one a cycle from edge --first on."""
+    pattern = logic_level_pattern(waves)
+    rows = [int(row) for row in args.rows.split(",")]
+    return pattern, [(args.first + index, memory.checker_word(row, pattern)) for index, row in enumerate(rows)]
+
+
+def single_edge(waves, name, vdd, edge):
+    """The one crossing of a signal that must move exactly once, as a list."""
+    crossings = waves.crossings(name, vdd / 2, edge)
+    if len(crossings) != 1:
+        raise WaveError(f"{name} has {len(crossings)} {edge} edges, not one")
+    return crossings
 
 
 def logic_level_pattern(waves):

@@ -38,3 +38,17 @@ def test_missing_file_and_missing_reads_fail(tmp_path):
     path.write_text("time v(vdd)\n0 1.2\n1e-9 1.2\n")
     assert main(["window", str(path)]) == 1
     assert main(["window", str(path), "--reads", "1:2"]) == 1
+
+
+def test_entry_without_a_pd_rise_fails(build, tmp_path):
+    schedule = memory.write_then_read_schedule(0, 3)
+    path = tmp_path / "waves.txt"
+    waves = macro_waves(build, schedule)
+    write(waves, path, ("v(pattern)", 0.0))
+    text = path.read_text().splitlines()
+    # PD held low for the whole run
+    text[0] += " v(pd)"
+    text[1:] = [line + " 0.0" for line in text[1:]]
+    path.write_text("\n".join(text) + "\n")
+    assert main(["entry", str(path)]) == 1
+    assert main(["wake", str(path)]) == 1

@@ -55,13 +55,12 @@ edge after PD falls.
 
 ## Layout
 
-The read slice, slice_read, is drawn by `layout/slice_read.py` with klayout.db and the kit's device PCells,
-and it is extracted (capacitance only) and simulated inside the otherwise schematic macro. The cell is
-3.81 um wide and 48.92 um tall (186.4 um2). Sixteen slices abut at a 3.81 um pitch under the array, wider
-than the 2.6 um that an 8T cell needs, because the master input stage and the set-dominant latch need six
-vertical signals at once (clk_s, ckb, sdl, m, mb, gbl) besides the two rails, and only four Metal2 tracks
-with room for vias fit at 2.6 um. The macro's wordline and slice-wide control wire loads are estimated for the
-3.81 um pitch. Reaching 2.6 um would take the clock spine to Metal3.
+The read slice, slice_read, is drawn by `layout/slice_read.py` with klayout.db and the kit's device PCells.
+The cell is 3.81 um wide and 41.30 um tall (157.35 um2). Sixteen slices abut at a 3.81 um pitch under the
+array, wider than the 2.6 um that an 8T cell needs, because the master input stage and the set-dominant latch
+need six vertical signals at once (clk_s, ckb, sdl, m, mb, gbl) besides the two rails, and only four Metal2
+tracks with room for vias fit at 2.6 um. The macro's wordline and slice-wide control wire loads are estimated
+for the 3.81 um pitch. Reaching 2.6 um would take the clock spine to Metal3.
 
 ![slice_read, top of the cell to the left](doc/slice_read.png)
 
@@ -70,19 +69,71 @@ set-dominant latch sits midway between their input stages, so both see sdl throu
 The two local bitline precharge and keeper pairs are mirror images. `make layout` writes the GDS into
 build/layout, and `make pictures` redraws the PNG from it.
 
+The drawn cell is judged alone in its own configuration, `signoff/slice_read.toml` (DRC, LVS, extraction and
+the capture bench on the extracted netlist). Its extracted capture point misses the 20 to 80 ps band at ss and
+sf, so the macro's benches still simulate the schematic slice (without wire loads) and the checkerboard rows
+are not yet shown with the drawn slice extracted. Both are on the pending list, and the design notes record
+the attempts to mend the cell.
+
+## Results
+
+Every figure below comes from the whole sign-off run (`.ci/run`, which calls `make check`) of commit 139fe58
+in a clean clone, which ended SIGNOFF OPEN for both configurations in 48.5 minutes on 8 cores, unless the last column names another run. The macro's figures are from its schematic, with
+the read slice as a schematic without wire loads and every other block with estimated wire loads. "Worst" is
+the worst value over the corners that the row names.
+
+| Figure | Limit | Worst | At | Run |
+|---|---|---|---|---|
+| Checkerboard, pattern over inverse and inverse over pattern: wrong bits and flags | 0 and 0 | 0 and 0 | every corner | sign-off run, 33 reads a corner |
+| Checkerboard reads at 300 MHz (stretch) | 0 and 0 | 0 and 0 | tt | sign-off run |
+| Read access, clock to latch output | 1.2 ns at tt | 1.016 ns | tt | sign-off run |
+| Read access, every corner | 2.0 ns | 1.634 ns | ss | sign-off run |
+| Access change with the step halved | under 2% | 0.50% | ff | `signoff sim` of read_path at ff and ss with tstep 5p and 10p, with the first drawn slice extracted |
+| Window: early flags, late reads unflagged, wrong reads unflagged | 0 each | 0 each | every corner | sign-off run |
+| Window: early and late reads in the sweep | at least 3 each | 7 and 5 | every corner | sign-off run |
+| Mismatch escapes, 100 samples at -40 and 125 C | 0 | 0 | ss | sign-off run |
+| Mismatch window slack | at least 0 | 3.49 ns | ss | sign-off run |
+| Power-down exit to first correct read | 20 ns | 18.09 ns | ss | sign-off run |
+| Retention errors across power-down | 0 | 0 | ss, inputs low and held high | sign-off run |
+| Power-down leakage, VDD and every pin, inputs low | 0.5 uA | 0.0119 uA | tt, 27 C | sign-off run |
+| Power-down leakage, VDD and every pin, inputs and clock held high | 0.5 uA | 0.0120 uA | tt, 27 C | sign-off run |
+| Power-down leakage (stretch) | 5 uA | 3.37 uA | ff, 125 C | sign-off run |
+| Read energy, WEN low | 4 pJ | 1.73 pJ | tt | sign-off run |
+| Read energy with a write in the cycle | none | 2.53 pJ | tt | sign-off run |
+| Power-down entry: read errors, retention errors | 0 and 0 | 0 and 0 | ss | sign-off run |
+| Power-down entry: PD rising to RDATA and ERR low for good | 1 cycle | 0 cycles (never high) | ss | sign-off run |
+| Power-down entry: highest wordline after PD rises | 100 mV | 2.9 mV | ss | sign-off run |
+| Power-down entry: rail fall by the end of the run | at least 100 mV | 371 mV | ss | sign-off run |
+| Header drop with the clock running | 15 mV | 9.4 mV | ss | sign-off run |
+| PD falling to VDDP settled | 8 ns | 4.50 ns | ss | sign-off run |
+| clock_gen edges out of order | 0 | 0 | every corner | sign-off run |
+| slice_read drawn: DRC errors, LVS | 0, match | 0, match | | sign-off run of the slice configuration |
+| Extracted slice: main flip-flop capture point before its clock edge | 20 to 80 ps | 140.2 ps at ss, 54.9 ps at ff (misses at ss and sf) | | sign-off run of the slice configuration (pending) |
+| Planted faults caught | every one | 2 of 2 (clock_gen tap, layout short) | | sign-off runs of both configurations |
+
+The whole macro has 4,359 transistors (`make count`), under the 4,500 that keep the whole-macro runs inside
+their time limit.
 
 ## Running it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-`signoff`, the sign-off command installed on this machine. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the layout script, the
+picture and the kit's DRC deck), Magic and Netgen (which `signoff` uses for extraction and LVS), Python 3 with
+numpy and pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
+`signoff/pending`.
 
 The main job, the checkerboard written and read on the whole macro at typical:
 
     make typical
 
-The tests, which run the measurement tests and then the whole sign-off:
+The tests, which run the measurement tests, draw the slice and then run the whole sign-off of both
+configurations, the macro (`signoff/rf16x16.toml`) and the drawn slice (`signoff/slice_read.toml`):
 
     make check
+
+Each configuration carries its planted faults as `[[fault]]` entries, patches under `tests/faults/` that
+signoff applies to a copy: a read wordline enable taken from the wrong tap of the clock_gen delay chain,
+caught by the clock_gen ordering row, and a Metal1 wire of the slice layout drawn to the wrong track,
+caught by LVS.
 
 `make bench BENCH=read_path CORNER=ss` runs one bench at one corner while designing.

@@ -94,30 +94,32 @@ and latch-reset wire loads of the macro and its benches were recomputed for a 3.
 wordline, 16.2 fF per slice-wide control). Reaching 2.6 um would take the spine signals to Metal3.
 
 ## Capture point of the extracted slice
-The first drawn slice_read passed DRC and LVS, but its extracted capture point was 140 ps at ss, 128 ps at sf
-and 84 ps at tt, against 20 to 80 ps (capture bench of the slice_read configuration). The schematic had read
-71 ps at ss. Runs of the extracted netlist with one change each showed the cause: m, the master's output, ran
-20 um down the cell to the slave and carried 10 fF, with about 1 fF of coupling each to sdlb and shb, which
-fall as sdl rises, so m rose late and the clocked pull-up restored mb after the clock fell. Removing m's wire
-capacitance alone gave 100 ps. A wider master inverter, a wider local clock inverter or a longer feedback
-pull-up alone moved it by under 5 ps.
+The first drawn slice_read passed DRC and LVS, but its extracted capture point was 140.2 ps at ss, 128 ps at
+sf and 84 ps at tt, against 20 to 80 ps (a whole `signoff run` of the slice_read configuration on the
+first drawn cell). The schematic had read 71 ps at ss. Runs of the extracted
+netlist with one change each showed the cause: m, the master's output, ran 20 um down the cell to the slave
+and carried 10 fF, with about 1 fF of coupling each to sdlb and shb, which fall as sdl rises, so m rose late
+and the clocked pull-up restored mb after the clock fell. Removing m's wire capacitance alone gave 100 ps. A
+wider master inverter, a wider local clock inverter or a longer feedback pull-up alone moved it by under 5 ps.
+Three attempts to mend it are recorded here, each on the drawn cell with `signoff sim` of the capture bench
+at every corner.
 
-The slave transmission gate now sits under the master inverter, so m is short and q takes the long track.
-The set device grew to 1.2 um, so sdl rises faster through its 6 fF of wire, and the local clock inverter is
-twice as wide for the 9 fF ckb spine. With a second 0.7 um input stack this gave 118 ps at ss, still out.
+1. The slave transmission gate moved under the master inverter, so m is short and q takes the long track.
+   The set device grew to 1.2 um for a faster sdl, the local clock inverter doubled, and a second 0.7 um
+   input stack was added. The capture point was 118 ps at ss, 101 ps at sf, 72 ps at tt, 44 ps at ff and
+   47 ps at fs.
+2. On top of that, the second input stack was clocked by ckd, a copy of clk_s delayed by two small inverters
+   inside the cell, so that it keeps pulling mb down briefly after the pin's edge. At 0.7 um the master
+   captured 51 ps after the edge at ff, at 0.3 um 16 ps before it at fs, and at 0.22 um 80.2 ps before it at ss.
+3. A 0.26 um delayed stack with a 0.45 um first delay P put every corner inside the band (44.8, 79.7, 34.6,
+   77.3 and 36.9 ps at tt, ss, ff, sf and fs). The whole sign-off run of commit bbbb671 then failed three
+   locked rows that the schematic meets: at tt the shortest window period left one late read unflagged and
+   captured undecided, because q now carried 12.8 fF through a 0.15 um transmission gate and settled late,
+   and mismatch sample 70 at ss and -40 C read a 1 for a stored 0, because gbl, loaded by the wider set
+   device and its drawn wire, no longer reached 95% during the precharge pulse at ss, so the latch was not
+   reset (the capture bench at ss found no gbl precharge or latch reset edge either).
 
-The master's input now has a 0.7 um stack on clk_s and a narrow stack on ckd, a copy of the clock delayed by
-two small inverters inside the cell, which keeps pulling mb down briefly after the pin's edge. Its width sets
-how far the capture point moves, and the skewed corners pull opposite ways (capture bench, extracted slice):
-
-| Delayed stack | First delay P | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| 0.7 um (both stacks on ckd) | 0.3 um | | | -51 ps | | |
-| 0.3 um | 0.3 um | 44 ps | 63 ps | 34 ps | 62 ps | 16 ps |
-| 0.3 um | 0.45 um | 44 ps | 63 ps | 34 ps | 76 ps | 18 ps |
-| 0.22 um | 0.45 um | 45 ps | 80.2 ps | 35 ps | 78 ps | 37 ps |
-| 0.26 um | 0.45 um | 44.8 ps | 79.7 ps | 34.6 ps | 77.3 ps | 36.9 ps |
-
-The 0.26 um stack puts every corner inside the band, with 0.3 ps to spare at ss and 2.7 ps at sf. The figure
-moves in steps rather than smoothly with the width, because the sweep refines in 3 ps steps and a crossing
-near the decision point resolves late, so the margin at ss is thin and is the first thing to revisit.
+The repository keeps the first drawn cell and the schematic it matches, and the macro simulates that
+schematic. The capture row of the slice is on the pending list with its best figure. A fix has to keep m
+short without moving the long wire onto q (a buffer between m and the slave, or the slave beside the master
+with the error gate), and has to give gbl its precharge margin back before any widening of the set device.
