@@ -123,3 +123,19 @@ The repository keeps the first drawn cell and the schematic it matches, and the 
 schematic. The capture row of the slice is on the pending list with its best figure. A fix has to keep m
 short without moving the long wire onto q (a buffer between m and the slave, or the slave beside the master
 with the error gate), and has to give gbl its precharge margin back before any widening of the set device.
+
+## Kit rules met while drawing slice_read
+Each was found by the kit's DRC deck on the drawn cell and mended in the layout script.
+- A 0.492 um track pitch put shapes off the 5 nm grid; the tracks are 0.49 um apart and the latch centre is snapped.
+- Narrow PCell heads carry only 0.26 by 0.16 um of Metal1, under the 0.09 um2 minimum (M1.d), so the script widens
+  the Metal1 on heads that have no wire.
+- The sdlb contact of the latch's hold device sat next to the 0.7 um reset head (Cnt.e, Gat.d, M1.b); the hold device
+  got its own row.
+- A gate contact moved off its gate line with a narrow poly neck left a notch (Gat.a, Gat.b); the step is full width.
+- In the merge NAND the moved lbl0 contact came close to the lbl1 poly (Gat.b) and the N-side nd wire hit the P rail
+  head (M1.b); a flat 0.21 um pad and a Metal1 jumper fix them.
+- The q contact of the slave inverter was too close to its wide P head (M1.b); q drops below the inverter.
+- Taps need 0.41 um from the nearest transistor (pSD.d).
+- Three slices side by side showed implant and well faults at the abutment (pSD.a, pSD.b, NW.b1): the P implant runs
+  to the right edge and through the tap rows, the substrate tie's implant starts at x = 0, and the N-well starts at
+  1.8 um. The kit's ntap1 PCell draws nBuLay, which brings in the NBL rules, so both taps are drawn by hand.
