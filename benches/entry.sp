@@ -28,23 +28,23 @@ vwa0 wasrc0 0 pwl(0 0 {f7} 0 {f7+tr} {vdd})
 vwa1 wasrc1 0 pwl(0 0 {f7} 0 {f7+tr} {vdd})
 vwa2 wasrc2 0 0
 vwa3 wasrc3 0 0
-* row 3 holds bit j = (1 + j + pattern) mod 2; its inverse has the even bits high for pattern 0
-vwd0 wdsrc0 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd1 wdsrc1 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd2 wdsrc2 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd3 wdsrc3 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd4 wdsrc4 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd5 wdsrc5 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd6 wdsrc6 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd7 wdsrc7 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd8 wdsrc8 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd9 wdsrc9 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd10 wdsrc10 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd11 wdsrc11 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd12 wdsrc12 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd13 wdsrc13 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
-vwd14 wdsrc14 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
-vwd15 wdsrc15 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+* row 3 holds bit j = (1 + j + pattern) mod 2, so its inverse has the odd bits high for pattern 0
+vwd0 wdsrc0 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd1 wdsrc1 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd2 wdsrc2 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd3 wdsrc3 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd4 wdsrc4 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd5 wdsrc5 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd6 wdsrc6 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd7 wdsrc7 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd8 wdsrc8 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd9 wdsrc9 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd10 wdsrc10 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd11 wdsrc11 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd12 wdsrc12 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd13 wdsrc13 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
+vwd14 wdsrc14 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*pattern})
+vwd15 wdsrc15 0 pwl(0 0 {f7} 0 {f7+tr} {vdd*abs(1-pattern)})
 vpat pattern 0 {pattern}
 
 .include inc/macro.inc

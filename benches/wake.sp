@@ -3,7 +3,7 @@
 .include ../cells/rf16x16.sp
 .include ../cells/bitslice.sp
 
-* held=1 keeps REN, WEN, a write of row 3's inverse and a read of row 7 on the inputs until the
+* held=1 keeps REN, WEN, a write of row 3's inverse (odd bits high, for pattern 0) and a read of row 7 on the inputs until the
 * first allowed access, so a register that is not cleared writes the array or raises ERR
 .param held=0 pattern=0
 .param period=5n t0=1n tr=100p rsrc=500
@@ -27,22 +27,22 @@ vwa0 wasrc0 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
 vwa1 wasrc1 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
 vwa2 wasrc2 0 0
 vwa3 wasrc3 0 0
-vwd0 wdsrc0 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd1 wdsrc1 0 0
-vwd2 wdsrc2 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd3 wdsrc3 0 0
-vwd4 wdsrc4 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd5 wdsrc5 0 0
-vwd6 wdsrc6 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd7 wdsrc7 0 0
-vwd8 wdsrc8 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd9 wdsrc9 0 0
-vwd10 wdsrc10 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd11 wdsrc11 0 0
-vwd12 wdsrc12 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd13 wdsrc13 0 0
-vwd14 wdsrc14 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
-vwd15 wdsrc15 0 0
+vwd0 wdsrc0 0 0
+vwd1 wdsrc1 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd2 wdsrc2 0 0
+vwd3 wdsrc3 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd4 wdsrc4 0 0
+vwd5 wdsrc5 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd6 wdsrc6 0 0
+vwd7 wdsrc7 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd8 wdsrc8 0 0
+vwd9 wdsrc9 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd10 wdsrc10 0 0
+vwd11 wdsrc11 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd12 wdsrc12 0 0
+vwd13 wdsrc13 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
+vwd14 wdsrc14 0 0
+vwd15 wdsrc15 0 pwl(0 {held*vdd} {f2} {held*vdd} {f2+tr} 0)
 vpat pattern 0 {pattern}
 
 .include inc/macro.inc

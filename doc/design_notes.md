@@ -139,3 +139,10 @@ Each was found by the kit's DRC deck on the drawn cell and mended in the layout 
 - Three slices side by side showed implant and well faults at the abutment (pSD.a, pSD.b, NW.b1): the P implant runs
   to the right edge and through the tap rows, the substrate tie's implant starts at x = 0, and the N-well starts at
   1.8 um. The kit's ntap1 PCell draws nBuLay, which brings in the NBL rules, so both taps are drawn by hand.
+
+## Held write that could not show a write
+A last read of the benches found that the write held on the pins in the wake bench (held = 1) and in the
+power-down entry bench, meant as row 3's inverse, carried the even bits high, which is the word row 3 already
+holds for pattern 0. A write that got through would then have left the array as it was, and the retention
+rows could not have caught it. Both benches now hold the odd bits high, the true inverse, and each was run
+again at ss with `signoff sim` (wake with held = 1, and entry).
