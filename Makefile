@@ -31,15 +31,15 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run at once, the drawn slice on one core beside the macro's runs. Each may end open,
-# with only items of signoff/pending failing.
+# Both configurations run at once, the drawn slice on one core beside the macro's runs. The slice must
+# pass outright, since nothing of it is pending; the macro may end open with only pending items failing.
 signoff: layout
 	@mkdir -p build; status=0; \
 	signoff run $(SLICE_CONFIG) -j 1 > build/signoff_slice_read.log 2>&1 & slice=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$slice || status=$$?; \
 	echo "== slice_read"; cat build/signoff_slice_read.log; \
-	tail -n 1 build/signoff_slice_read.log | grep -qE "^SIGNOFF (PASS|OPEN) " || { echo "slice_read is neither SIGNOFF PASS nor OPEN"; status=1; }; \
+	tail -n 1 build/signoff_slice_read.log | grep -qE "^SIGNOFF PASS( |$$)" || { echo "slice_read is not SIGNOFF PASS"; status=1; }; \
 	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=read_path CORNER=ss

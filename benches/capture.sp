@@ -2,11 +2,14 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cells/inv.sp
 .include ../cells/nor2.sp
+.include ../cells/nand2.sp
+.include ../cells/clock_gen.sp
 .include ../cells/bitcell.sp
 .include ../cells/slice_read.sp
 
 * read of cycle 1 (R = 5 ns), row 0 stores 1 and row 1 stores 0
-.param tread=5.5n sel0=1 sel1=0
+* The word line rises after the precharge pulse has ended at every corner (at 5.9 ns at ss).
+.param tread=6n sel0=1 sel1=0
 
 * rising clock edge that closes the shadow latch after the read
 .param tclk=10n
@@ -15,14 +18,26 @@
 vvdd vdd 0 {vdd}
 vvddp vddp 0 {vdd}
 
-* clock, precharge and reset sources, 50 ps edges, each through an inverter
+* clock source, 50 ps edges, through the clock pin driver of the clock_gen bench
 vclk clk_in 0 pwl(0 {vdd} 50p 0 2.5n 0 2.55n {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd}
 + {tclk} {vdd} {tclk+50p} 0 12.5n 0 12.55n {vdd})
-vpch pch_in 0 pulse(0 {vdd} 0 50p 50p 0.4n 5n)
-vrst rst_in 0 pulse({vdd} 0 0.1n 50p 50p 0.25n 5n)
-xdclk clk_in clk_d vddp 0 inv wn=0.3u wp=0.6u
-xdpch pch_in pch_d vddp 0 inv wn=0.6u wp=1.2u
-xdrst rst_in sdl_rst vddp 0 inv wn=0.3u wp=0.6u
+xdclk clk_in clk vddp 0 inv wn=2.0u wp=4.0u
+
+* The macro's clock generator makes clk_s, pch_b and sdl_rst, so the precharge and reset pulses stretch and
+* shrink with the corner as they do in the macro. wen is held low: no write.
+xcg clk 0 clk_r clk_w clk_d pch_d sdl_rst rwl_en wwl_en vddp 0 clock_gen
+
+* The other 15 slices as lumped pin loads, from the pin figures this bench prints for the extracted slice
+* at tt (clk_s 15.0 fF, pch_b 4.0 fF) and one 0.7u reset gate with its stub (1.3 fF) on sdl_rst, plus
+* the macro's 16.2 fF of wire on each. The error register's clock pin (about 2 fF) is left out.
+ccks clk_d 0 241.2f
+cpch pch_d 0 76.2f
+crst sdl_rst 0 35.7f
+* the generator's other outputs, loads of the clock_gen bench
+cclkr clk_r 0 16f
+cclkw clk_w 0 48f
+crwlen rwl_en 0 50f
+cwwlen wwl_en 0 50f
 
 * pin current sensors
 vsclk clk_d clk_s 0
@@ -97,8 +112,15 @@ meas tran t_lbl when v(lbl0)=$v95 rise=1 from=9.9n
 meas tran t_gbl when v(xs.gbl)=$v95 rise=1 from=9.9n
 meas tran t_rst when v(sdl_rst)=$vh rise=1 from=9.9n
 meas tran t_sdlr when v(xs.sdl)=$vh fall=1 from=9.9n
-meas tran q_clk integ i(vsclk) from=4.9n to=5.4n
-meas tran q_pch integ i(vspch) from=5.3n to=5.9n
+* pin charge on the rising edges of clk_s and pch_b in cycle 1, taken around each edge
+meas tran t_ckr1 when v(clk_s)=$vh rise=1 from=4.9n
+meas tran t_pchr1 when v(pch_b)=$vh rise=1 from=5.1n
+let a = t_ckr1 - 150e-12
+let b = t_ckr1 + 250e-12
+meas tran q_clk integ i(vsclk) from=$&a to=$&b
+let a = t_pchr1 - 150e-12
+let b = t_pchr1 + 250e-12
+meas tran q_pch integ i(vspch) from=$&a to=$&b
 meas tran v_q find v(xs.q) at=10.8n
 meas tran v_sh find v(xs.sh) at=10.8n
 meas tran v_err find v(err) at=10.8n
@@ -116,7 +138,7 @@ let x = abs(q_pch)/$vs*1e15
 echo "pch_b_pin_ff = $&x"
 let x = (v_q gt $vh) and (v_sh gt $vh) and (v_err lt $vh)
 echo "read1_ok = $&x"
-let dly = t_sdl - 5.5e-9
+let dly = t_sdl - 6e-9
 set dly = "$&dly"
 set clkf = "$&t_clkf"
 set clkr = "$&t_clkr"
@@ -145,11 +167,14 @@ set early_reads = 0
 set early_bad = 0
 set late_reads = 0
 set late_bad = 0
-set pass = 1
-set ahead = -100e-12
-set step = 20e-12
-set last = 160e-12
-while $pass lt 3
+* a late read (50 ps after the edge) and an early one (150 ps before it), then bisection between them
+* down to 2 ps; each run records the SDL crossing it actually gave
+set lo = -50e-12
+set hi = 150e-12
+set ahead = $lo
+set k = 0
+set more = 1
+while $more gt 0
   let tr = $clkf - $dly - $ahead
   alterparam tread = $&tr
   reset
@@ -189,18 +214,27 @@ while $pass lt 3
       set late_bad = "$&n"
     end
   end
-  let n = $ahead + $step
-  set ahead = "$&n"
-  if $ahead gt $last
-    if $pass eq 1
-      let n = $miss + 3e-12
-      set ahead = "$&n"
-      let n = $cap - 1e-12
-      set last = "$&n"
-      set step = 3e-12
+  if $k gt 1
+    if one_q
+      set hi = $ahead
+    else
+      set lo = $ahead
     end
-    let n = $pass + 1
-    set pass = "$&n"
+  end
+  let n = $k + 1
+  set k = "$&n"
+  if $k eq 1
+    set ahead = $hi
+  else
+    let w = $hi - $lo
+    let n = ($hi + $lo)/2
+    set ahead = "$&n"
+    if w lt 2e-12
+      set more = 0
+    end
+    if $k gt 14
+      set more = 0
+    end
   end
 end
 let x = $cap*1e12
@@ -219,11 +253,13 @@ let x = t_sdl - $clkr + 10e-9
 set late = "$&x"
 set hold = 1
 set lost = -1
-set pass = 1
-set ahead = -60e-12
-set step = 20e-12
-set last = 60e-12
-while $pass lt 3
+* the edge 60 ps before and 60 ps after the SDL crossing, then bisection down to 2 ps
+set lo = -60e-12
+set hi = 60e-12
+set ahead = $lo
+set k = 0
+set more = 1
+while $more gt 0
   let tc = $late + $ahead
   alterparam tclk = $&tc
   reset
@@ -232,7 +268,8 @@ while $pass lt 3
   meas tran t_clkr when v(clk_s)=$vh rise=1 from=8n
   meas tran v_sh find v(xs.sh) at=10.8n
   let d = t_clkr - t_sdl
-  if v_sh gt $vh
+  let one_sh = v_sh gt $vh
+  if one_sh
     if d lt $hold
       set hold = "$&d"
     end
@@ -241,18 +278,27 @@ while $pass lt 3
       set lost = "$&d"
     end
   end
-  let n = $ahead + $step
-  set ahead = "$&n"
-  if $ahead gt $last
-    if $pass eq 1
-      let n = $lost + 3e-12
-      set ahead = "$&n"
-      let n = $hold - 1e-12
-      set last = "$&n"
-      set step = 3e-12
+  if $k gt 1
+    if one_sh
+      set hi = $ahead
+    else
+      set lo = $ahead
     end
-    let n = $pass + 1
-    set pass = "$&n"
+  end
+  let n = $k + 1
+  set k = "$&n"
+  if $k eq 1
+    set ahead = $hi
+  else
+    let w = $hi - $lo
+    let n = ($hi + $lo)/2
+    set ahead = "$&n"
+    if w lt 2e-12
+      set more = 0
+    end
+    if $k gt 14
+      set more = 0
+    end
   end
 end
 let x = $hold*1e12

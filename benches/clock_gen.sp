@@ -48,12 +48,14 @@ xwa1 vss clk_w vss qwa1 qwa1b vddp vss dffr
 cclkwpins clk_w vss 36f
 cclkw clk_w vss 12f
 
-* clk_s load: 16 slice clock pins of 3 fF, the error register and 16 fF of wire
+* clk_s load: 16 slice clock pins of 15 fF (the drawn slice, extracted, at tt), the error register and
+* 16 fF of wire
 xerr vss clk_s vss qerr qerrb vddp vss dffr
-cclkspins clk_s vss 48f
+cclkspins clk_s vss 240f
 cclks clk_s vss 16f
 
-* pch_b load: 48 precharge gates of 0.6u (6 real, 42 as 0.85 fF) and 16 fF of wire
+* pch_b load: 16 slice pins of 4.0 fF (the drawn slice, extracted, at tt), as six real 0.6u gates and
+* 59 fF, and 16 fF of wire
 .subckt pchload g vddp
 xp0 vddp g vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xp1 vddp g vddp vddp sg13_lv_pmos w=0.6u l=0.13u
@@ -61,10 +63,11 @@ xp2 vddp g vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 .ends pchload
 xpl0 pch_b vddp pchload
 xpl1 pch_b vddp pchload
-cpchpins pch_b vss 36f
+cpchpins pch_b vss 59f
 cpch pch_b vss 16f
 
-* sdl_rst load: 16 reset gates of 0.7u (4 real, 12 as 1.2 fF) and 16 fF of wire
+* sdl_rst load: 16 reset gates of 0.7u with their stubs, 1.3 fF each on the drawn slice (4 real, the rest
+* as 16 fF), and 16 fF of wire
 .subckt rstload g vss
 xn0 vss g vss vss sg13_lv_nmos w=0.7u l=0.13u
 .ends rstload
@@ -72,7 +75,7 @@ xsl0 sdl_rst vss rstload
 xsl1 sdl_rst vss rstload
 xsl2 sdl_rst vss rstload
 xsl3 sdl_rst vss rstload
-csdlpins sdl_rst vss 14f
+csdlpins sdl_rst vss 16f
 csdl sdl_rst vss 16f
 
 * rwl_en and wwl_en loads: 16 decoder nand3 inputs each (4 real, 12 as 2.3 fF) and 12 fF of wire

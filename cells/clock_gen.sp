@@ -4,7 +4,8 @@
 * clock buffers
 * clk_s and clk_r come off the same first stage so the slice and address flip-flops see the same edge
 xckb clk ckb vddp vss inv wn=2.0u wp=4.0u
-* 62 fF of slice clock pins and wire
+* about 260 fF: 16 slice clock pins of 15 fF each on the drawn slice, extracted, and wire
+* (sized for the 62 fF of the schematic slice; the clock_gen bench carries the drawn load)
 xclks ckb clk_s vddp vss inv wn=4.0u wp=8.0u
 * six dffr clock pins and 8 fF
 xclkr ckb clk_r vddp vss inv wn=1.5u wp=3.0u
@@ -36,7 +37,7 @@ cwckb ckb vss 2f
 * precharge pulse, low from ck rising to d5 falling
 * The row gates hold the enable, so the pulse only has to outlast the predecode (plus 100 ps)
 * and the bitline precharge, not the whole decoder.
-* 48 precharge gates and wire, about 50 fF. The wide pull-down starts the pulse early,
+* 48 precharge gates and wire, about 80 fF on the drawn slice. The wide pull-down starts the pulse early,
 * which lengthens tp without delaying the evaluate phase.
 xpch ck d5 pch_b vddp vss nand2 wn=5.0u wp=3.0u
 

@@ -254,7 +254,7 @@ to_track(gbl_n, gbl_n.high, "gbl", 5)
 gate(gbl_n, "nd", 4, shift=-0.155)
 y = y - 0.81 - GAP
 
-gbl_p = mos("p", 0.6, 0.13, y - 0.81)
+gbl_p = mos("p", 1.0, 0.13, y - 0.81)
 to_rail(gbl_p, gbl_p.low)
 to_track(gbl_p, gbl_p.high, "gbl", 5)
 gate(gbl_p, "pch_b", 2)
@@ -269,6 +269,48 @@ on_track("ckb", 4, clock_p.high)
 shared_gate(clock_n, clock_p, "clk_s", 2, shift=-0.155)
 pin("clk_s", TRACK[2], clock_n.gate_y - 0.155)
 y = min(clock_n.bottom, clock_p.bottom) - GAP
+
+# The slave sits right above the master, so m, which the master's clocked pull-up races when the clock
+# falls, stays a short wire. q stays inside the slave on track 1, and qb takes the long track 0 down to the
+# error gate, driven by the slave's wide inverter.
+
+# slave inverter, output at its bottom
+qb_n, qb_p = pair((0.3, 0.13), (0.6, 0.13), y - 0.9)
+strip(qb_n, qb_n.low, qb_p, qb_p.low)
+on_track("qb", 0, qb_p.low)
+pin("qb", 1.9, qb_p.low)
+to_rail(qb_n, qb_n.high)
+to_rail(qb_p, qb_p.high)
+shared_gate(qb_n, qb_p, "q", 1, shift=0.155)
+y = min(qb_n.bottom, qb_p.bottom) - GAP
+
+# slave feedback, output at its bottom; qb comes down on Metal1 beside track 3
+slave_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.51)
+slave_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.51)
+strip(slave_feedback_n[0], slave_feedback_n[0].low, slave_feedback_p[0], slave_feedback_p[0].low)
+on_track("q", 1, slave_feedback_p[0].low)
+to_rail(slave_feedback_n[1], slave_feedback_n[1].high)
+to_rail(slave_feedback_p[1], slave_feedback_p[1].high)
+internal(slave_feedback_n[0], slave_feedback_n[0].high)
+internal(slave_feedback_p[0], slave_feedback_p[0].high)
+gate(slave_feedback_n[0], "clk_s", 2, shift=0.125)
+gate(slave_feedback_p[0], "ckb", 4, shift=0.125)
+shared_gate(slave_feedback_n[1], slave_feedback_p[1], "qb", x=TRACK[3])
+m1(TRACK[3] - 0.08, slave_feedback_n[1].gate_y, TRACK[3] + 0.08, qb_n.low)
+y = slave_feedback_n[0].bottom - GAP
+
+# slave transmission gate; the q heads of its two devices face each other
+pass_n = mos("n", 0.15, 0.13, y - 0.87)
+to_track(pass_n, pass_n.high, "m", 3)
+to_track(pass_n, pass_n.low, "q", 1)
+gate(pass_n, "ckb", 4, shift=0.125)
+y = pass_n.bottom + 0.3
+
+pass_p = mos("p", 0.15, 0.13, y - 0.87)
+to_track(pass_p, pass_p.high, "q", 1)
+to_track(pass_p, pass_p.low, "m", 3)
+gate(pass_p, "clk_s", 2, shift=-0.125)
+y = pass_p.bottom - GAP
 
 # master feedback
 master_feedback_p = stack("p", [(0.15, 0.2), (0.15, 0.13)], y - 1.51)
@@ -294,12 +336,39 @@ to_rail(master_inverter_n, master_inverter_n.low)
 to_rail(master_inverter_p, master_inverter_p.low)
 strip(master_inverter_n, master_inverter_n.high, master_inverter_p, master_inverter_p.high)
 on_track("m", 3, master_inverter_p.high)
-on_track("m", 0, master_inverter_p.high)
 shared_gate(master_inverter_n, master_inverter_p, "mb", 1, shift=-0.155)
 y = min(master_inverter_n.bottom, master_inverter_p.bottom) - GAP
 
+# narrow master input stack on the delayed clock, above the main one, so that the main input gates
+# stay as close to the latch as the shadow's
+master_input_late = stack("n", [(0.26, 0.13), (0.26, 0.13)], y - 1.44)
+to_track(master_input_late[0], master_input_late[0].low, "mb", 1)
+to_rail(master_input_late[1], master_input_late[1].high)
+gate(master_input_late[0], "sdl", 3)
+internal(master_input_late[0], master_input_late[0].high)
+gate(master_input_late[1], "ckd", x=TRACK[2])
+y = master_input_late[0].bottom - GAP
+
+# delayed clock of the master input
+# ckx and ckd run on Metal1 at the x of the clk_s track, under its wire, which has no via there.
+delay_out_n, delay_out_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
+to_rail(delay_out_n, delay_out_n.low)
+to_rail(delay_out_p, delay_out_p.low)
+strip(delay_out_n, delay_out_n.high, delay_out_p, delay_out_p.high)
+shared_gate(delay_out_n, delay_out_p, "ckx", x=TRACK[2], shift=-0.155)
+m1(TRACK[2] - 0.08, delay_out_n.high, TRACK[2] + 0.08, master_input_late[1].gate_y)
+y = min(delay_out_n.bottom, delay_out_p.bottom) - GAP
+
+delay_in_n, delay_in_p = pair((0.15, 0.13), (0.7, 0.13), y - 0.87)
+to_rail(delay_in_n, delay_in_n.low)
+to_rail(delay_in_p, delay_in_p.low)
+strip(delay_in_n, delay_in_n.high, delay_in_p, delay_in_p.high)
+shared_gate(delay_in_n, delay_in_p, "clk_s", 2, shift=-0.155)
+m1(TRACK[2] - 0.08, delay_in_n.high, TRACK[2] + 0.08, delay_out_n.gate_y - 0.155)
+y = min(delay_in_n.bottom, delay_in_p.bottom) - GAP
+
 # master input stage
-master_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
+master_input_p = stack("p", [(0.29, 0.13), (0.29, 0.13)], y - 1.44)
 to_rail(master_input_p[0], master_input_p[0].low)
 to_track(master_input_p[1], master_input_p[1].high, "mb", 1)
 internal(master_input_p[0], master_input_p[0].high)
@@ -377,7 +446,7 @@ gate(shadow_input_n[1], "sdl", 3)
 gate(shadow_input_n[0], "ckb", 4)
 y = shadow_input_n[0].bottom + 0.3
 
-shadow_input_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
+shadow_input_p = stack("p", [(0.29, 0.13), (0.29, 0.13)], y - 1.44)
 to_track(shadow_input_p[0], shadow_input_p[0].low, "shb", 1)
 to_rail(shadow_input_p[1], shadow_input_p[1].high)
 internal(shadow_input_p[0], shadow_input_p[0].high)
@@ -410,49 +479,21 @@ gate(shadow_feedback_p[0], "ckb", 4, shift=0.125)
 shared_gate(shadow_feedback_n[1], shadow_feedback_p[1], "sh", 3)
 y = shadow_feedback_p[0].bottom - GAP
 
-# slave transmission gate
-pass_n = mos("n", 0.15, 0.13, y - 0.87)
-to_track(pass_n, pass_n.low, "m", 0)
-to_track(pass_n, pass_n.high, "q", 5)
-gate(pass_n, "ckb", 4, shift=-0.125)
-y = pass_n.bottom + 0.3
+# qb steps from track 0 to track 2 on Metal1, under the shb track
+y = y - 0.005
+on_track("qb", 0, y)
+on_track("qb", 2, y)
+m1(TRACK[0], y - 0.105, TRACK[2], y + 0.105)
+y = y - 0.24
 
-pass_p = mos("p", 0.15, 0.13, y - 0.87)
-to_track(pass_p, pass_p.low, "m", 0)
-to_track(pass_p, pass_p.high, "q", 5)
-gate(pass_p, "clk_s", 2, shift=0.125)
-y = pass_p.bottom - GAP
-
-# slave feedback
-slave_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
-slave_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.44)
-to_rail(slave_feedback_n[0], slave_feedback_n[0].low)
-to_rail(slave_feedback_p[0], slave_feedback_p[0].low)
-strip(slave_feedback_n[1], slave_feedback_n[1].high, slave_feedback_p[1], slave_feedback_p[1].high)
-on_track("q", 5, slave_feedback_p[1].high)
-internal(slave_feedback_n[0], slave_feedback_n[0].high)
-internal(slave_feedback_p[0], slave_feedback_p[0].high)
-gate(slave_feedback_n[1], "clk_s", 2, shift=-0.125)
-gate(slave_feedback_p[1], "ckb", 4, shift=-0.125)
-shared_gate(slave_feedback_n[0], slave_feedback_p[0], "qb", x=TRACK[3], shift=-0.125)
-y = slave_feedback_n[0].bottom - GAP
-
-# slave inverter
-qb_n, qb_p = pair((0.3, 0.13), (0.6, 0.13), y - 0.81)
-to_rail(qb_n, qb_n.low)
-to_rail(qb_p, qb_p.low)
-strip(qb_n, qb_n.high, qb_p, qb_p.high)
-m1(TRACK[3] - 0.08, qb_p.high, TRACK[3] + 0.08, slave_feedback_n[0].gate_y - 0.125)
-on_track("qb", 2, qb_p.high)
-pin("qb", 1.2, qb_p.high)
-# The wide P head leaves no room for a via beside the q contact, so q drops below the inverter.
-shared_gate(qb_n, qb_p, "q", x=2.3, shift=-0.155)
-drop = min(qb_n.bottom, qb_p.bottom) - 0.25
-m1(2.22, drop, 2.38, qb_n.gate_y - 0.155)
-m1(2.22, drop - 0.105, TRACK[4], drop + 0.105)
-on_track("q", 4, drop)
-jog("q", 4, 5, drop)
-y = drop - GAP
+# local copy of q for the error gate
+ql_n, ql_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
+to_rail(ql_n, ql_n.low)
+to_rail(ql_p, ql_p.low)
+strip(ql_n, ql_n.high, ql_p, ql_p.high)
+on_track("ql", 4, ql_p.high)
+shared_gate(ql_n, ql_p, "qb", 2, shift=-0.155)
+y = min(ql_n.bottom, ql_p.bottom) - GAP
 
 # error gate, err = not (q sh + qb shb)
 error_p = stack("p", [(0.3, 0.13)] * 4, y - 2.34)
@@ -461,7 +502,7 @@ to_track(error_p[0], error_p[0].high, "xp", 5)
 to_track(error_p[1], error_p[1].high, "err", 0)
 to_track(error_p[2], error_p[2].high, "xp", 5)
 to_rail(error_p[3], error_p[3].high)
-gate(error_p[0], "q", 4)
+gate(error_p[0], "ql", 4)
 gate(error_p[1], "qb", 2, shift=-0.155)
 gate(error_p[2], "shb", 1, shift=0.155)
 gate(error_p[3], "sh", 3)
@@ -474,7 +515,7 @@ to_rail(error_n[3], error_n[3].high)
 internal(error_n[0], error_n[0].high)
 internal(error_n[2], error_n[2].high)
 gate(error_n[0], "sh", 3)
-gate(error_n[1], "q", 4)
+gate(error_n[1], "ql", 4)
 gate(error_n[2], "qb", 2)
 gate(error_n[3], "shb", 1)
 pin("err", N_LEFT + 0.15, error_n[1].high)

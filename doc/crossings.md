@@ -11,18 +11,32 @@ outside CI, with `signoff sim CONFIG BENCH --corner C --at vdd=V --at temp=T`:
 | fast and hot at low supply | ff | 1.08 V | 125 C | leakage against the keepers and latches with the least drive |
 | fast and hot at high supply | ff | 1.32 V | 125 C | the leakage-limited blocks: keepers, header, array |
 
-The runs were made in two rounds. The first ran the schematic macro with the input pin gates in place and
+The runs were made in three rounds. The first ran the schematic macro with the input pin gates in place and
 the wire loads of a 2.6 um pitch. The second ran with the first drawn slice_read extracted and the wire loads
-of its 3.81 um pitch, which is the drawn cell that the repository holds. The macro's own sign-off runs the
-schematic slice (see the pending list), so the second round is the stricter record of the slice itself.
+of its 3.81 um pitch. The third ran the capture bench alone on the slice that the repository now holds (the
+slave above the master, the delayed input stack, driven by clock_gen in the bench), extracted, which is the
+slice that every bench of the macro's sign-off simulates. The other blocks were not rerun in the third round.
 
 ## Results
 
-| Block | Bench | Crossing | Schematic slice | Extracted slice |
+| Block | Bench | Crossing | Schematic slice | First drawn slice, extracted |
 |---|---|---|---|---|
 | slice_read (keepers, latch, detector) | capture | ss, 1.08 V, -40 C | capture point 64.4 ps, reads correct, LBL held at 99.98% | capture point 152.3 ps, 7 early reads captured wrong, LBL held at 99.98% |
 | slice_read | capture | ff, 1.08 V, 125 C | capture point 39.1 ps, LBL held at 99.91% | capture point 82.0 ps, LBL held at 99.91% |
 | slice_read | capture | ff, 1.32 V, 125 C | capture point 24.5 ps, LBL held at 99.93% | capture point 58.3 ps, LBL held at 99.93% |
+
+Third round, the drawn slice as signed off, extracted (`signoff sim signoff/slice_read.toml capture`):
+
+| Crossing | Capture point (band 20 to 80 ps) | Reads and flags | LBL held during a read of 0 | GBL to 95% after the precharge edge |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 91.0 ps | both reads correct; early read right, late read flagged | 99.88% | 419 ps |
+| ff, 1.08 V, 125 C | 37.4 ps | both reads correct; early read right, late read flagged | 99.83% | 295 ps |
+| ff, 1.32 V, 125 C | 21.4 ps | both reads correct; early read right, late read flagged | 99.74% | 226 ps |
+
+The rest of the first table:
+
+| Block | Bench | Crossing | Schematic slice | First drawn slice, extracted |
+|---|---|---|---|---|
 | clock_gen | clock_gen | ss, 1.08 V, -40 C | 0 edges out of order, tp 622 ps | 0 edges out of order, tp 625 ps (16 fF control wires) |
 | clock_gen | clock_gen | ff, 1.08 V, 125 C | 0 edges out of order, tp 388 ps | 0 edges out of order, tp 390 ps |
 | power_switch (header) | power_switch | ss, 1.08 V, -40 C | header drop 8.1 mV (15), rail settled 4.31 ns after PD falls (8) | the block does not contain the slice |
@@ -39,10 +53,12 @@ crossing of passives against transistors does not apply.
 ## What the runs found
 
 On the schematic every block kept working and every figure that a sign-off row judges stayed inside its
-limit. The extracted slice misses the capture band at slow and cold (152.3 ps) and by 2 ps at fast and hot
-with low supply (82.0 ps), as it does at the ss and sf sign-off corners. That miss is on the pending list
-with the slice's capture row, and the attempts to mend it are in the design notes. Nothing else stopped
-working.
+limit. The first drawn slice missed the capture band at slow and cold (152.3 ps) and by 2 ps at fast and hot
+with low supply (82.0 ps), as it did at the ss and sf sign-off corners. The slice as now drawn meets the band
+at every sign-off corner but still misses it at slow and cold, by 11 ps (91.0 ps): the reads there stay
+correct and a read later than the capture point is flagged, so the block works, and only the part of the
+window that counts as early is smaller. That miss is on the pending list (capture_point_crossing). Nothing
+else stopped working.
 
 The read_path bench at ss, 1.08 V and -40 C did not get past its operating point in 17 minutes of gmin
 stepping, because the latches of sixteen slices hang on leakage alone at that temperature. The bench now

@@ -101,7 +101,7 @@ netlist with one change each showed the cause: m, the master's output, ran 20 um
 and carried 10 fF, with about 1 fF of coupling each to sdlb and shb, which fall as sdl rises, so m rose late
 and the clocked pull-up restored mb after the clock fell. Removing m's wire capacitance alone gave 100 ps. A
 wider master inverter, a wider local clock inverter or a longer feedback pull-up alone moved it by under 5 ps.
-Three attempts to mend it are recorded here, each on the drawn cell with `signoff sim` of the capture bench
+Four attempts to mend it are recorded here, each on the drawn cell with `signoff sim` of the capture bench
 at every corner.
 
 1. The slave transmission gate moved under the master inverter, so m is short and q takes the long track.
@@ -119,10 +119,43 @@ at every corner.
    device and its drawn wire, no longer reached 95% during the precharge pulse at ss, so the latch was not
    reset (the capture bench at ss found no gbl precharge or latch reset edge either).
 
-The repository keeps the first drawn cell and the schematic it matches, and the macro simulates that
-schematic. The capture row of the slice is on the pending list with its best figure. A fix has to keep m
-short without moving the long wire onto q (a buffer between m and the slave, or the slave beside the master
-with the error gate), and has to give gbl its precharge margin back before any widening of the set device.
+4. The slave (inverter, feedback and transmission gate) moved right above the master, so m and q are both
+   short wires (3.5 and 2.9 fF), and qb, driven by the slave's 0.6/0.3 um inverter, takes the long track
+   down to the error gate, where a minimum inverter makes the gate's own copy of q. This alone left the
+   capture point at 84 ps at tt. Runs of that extracted netlist at tt with one group of capacitances removed
+   each gave 71 ps without m's, 58 without sdl's, 61 without mb's, 59 without clk_s's and ckb's, and 33
+   without any, so no single wire sets it in a cell this tall and narrow. The delayed stack of attempt 3 came
+   back, now above the main input stack instead of between it and the latch, so that the main input gates
+   keep short sdl wires of equal length to the shadow's (sdl 7.8 fF against 9.1 fF in attempt 3). The first
+   delay P grew to 0.7 um, because at 0.45 um the slow P of fs stretched the delay and the master captured
+   under 20 ps before the edge there. gbl now carries 10.3 fF, so its precharge device grew from 0.6 to
+   1.0 um, which brings it to 95% inside the precharge pulse at every corner (500 ps of a 644 ps pulse at
+   ss). Widths were first tried by editing the widths in the extracted netlist and running ngspice on the
+   capture bench's deck, then drawn and run with `signoff sim`: 0.25 um gave 19.2 ps at fs, and 0.23 um
+   20.9 ps at fs and 77.7 ps at sf. The spread between sf and fs stayed near 56 ps for every stack width,
+   first P width and main stack width tried, against a band 60 ps wide. After the master's input P stack
+   grew (next section), 0.23 um captured 82.7 ps before the edge at sf, and the stack went to 0.26 um:
+   68.9, 42.2, 26.8, 76.0 and 22.6 ps at ss, tt, ff, sf and fs (`signoff sim` of the capture bench at each
+   corner). The margins at sf and fs are 4 and 2.6 ps.
+
+The capture bench itself changed on the way. Its precharge and reset pulses were fixed sources with the
+widths of tt, so at ss the latch reset had about half the time it has in the macro, where clock_gen
+stretches the pulses with the corner (644 ps of precharge at ss). It failed the first slice of attempt 4 at ss
+for that reason alone. The bench now takes clk_s, pch_b and sdl_rst from the macro's clock_gen, with the other
+15 slices as lumped pin loads taken from the pin figures the bench prints at tt, and finds the capture point
+and the shadow's closing point by bisection to 2 ps (9 and 8 runs) instead of a sweep (about 20 and 13 runs),
+which halves its run time. The clock_gen bench's clk_s, pch_b and sdl_rst loads follow the drawn slice too
+(15 fF of clock pin a slice instead of 3 fF); clock_gen was not resized.
+
+## Master kept an old 1 in the shortest window cycles
+With the delayed stack drawn, the window sweep on the extracted slice left one late read unflagged at ss and
+fs (`signoff sim` of window at both corners). A probe of that run showed the master's mb still at 0.5 V at the
+capture edge of the shortest cycle: the previous read had pulled it low, and after sdl was reset only the
+0.15 um input P stack pulled it back up, now against 5.4 fF (the drawn mb wire and the delayed stack's drains)
+instead of the schematic's couple of fF. The master therefore held the old 1, q matched the shadow and no flag
+was raised. The master's input P stack grew to 0.29 um (the widest that keeps the narrow devices' drawn pitch;
+0.3 um broke the gate and Metal1 spacing), and the shadow's with it so both load sdl alike; the window sweep
+with those widths then met every row at ss and fs. A wider local clock N (0.4 um), tried first, did not help.
 
 ## Kit rules met while drawing slice_read
 Each was found by the kit's DRC deck on the drawn cell and mended in the layout script.
