@@ -76,39 +76,47 @@ macro simulates it extracted. The design notes record how its capture point was 
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`.ci/run`, which calls `make check`) of commit 139fe58
-in a clean clone, which ended SIGNOFF OPEN for both configurations in 48.5 minutes on 8 cores, unless the last column names another run. The macro's figures are from its schematic, with
-the read slice as a schematic without wire loads and every other block with estimated wire loads. "Worst" is
-the worst value over the corners that the row names.
+Every figure below comes from the whole sign-off run (`.ci/run`, which calls `make check`) of commit f9595c2
+in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the macro (only the model and controller
+rows fail, all pending) and SIGNOFF PASS for the drawn slice, in 41.7 minutes on 8 cores, unless the last
+column names another run. Every bench of the macro simulates the drawn read slice extracted (Magic, wiring
+capacitance); every other block is a schematic with estimated wire loads. "Worst" is the worst value over the
+corners that the row names.
 
 | Figure | Limit | Worst | At | Run |
 |---|---|---|---|---|
 | Checkerboard, pattern over inverse and inverse over pattern: wrong bits and flags | 0 and 0 | 0 and 0 | every corner | sign-off run, 33 reads a corner |
 | Checkerboard reads at 300 MHz (stretch) | 0 and 0 | 0 and 0 | tt | sign-off run |
-| Read access, clock to latch output | 1.2 ns at tt | 1.016 ns | tt | sign-off run |
-| Read access, every corner | 2.0 ns | 1.634 ns | ss | sign-off run |
+| Read access, clock to latch output | 1.2 ns at tt | 1.126 ns | tt | sign-off run |
+| Read access, every corner | 2.0 ns | 1.819 ns | ss | sign-off run |
 | Access change with the step halved | under 2% | 0.50% | ff | `signoff sim` of read_path at ff and ss with tstep 5p and 10p, with the first drawn slice extracted |
 | Window: early flags, late reads unflagged, wrong reads unflagged | 0 each | 0 each | every corner | sign-off run |
 | Window: early and late reads in the sweep | at least 3 each | 7 and 5 | every corner | sign-off run |
 | Mismatch escapes, 100 samples at -40 and 125 C | 0 | 0 | ss | sign-off run |
-| Mismatch window slack | at least 0 | 3.49 ns | ss | sign-off run |
-| Power-down exit to first correct read | 20 ns | 18.09 ns | ss | sign-off run |
+| Mismatch window slack | at least 0 | 3.31 ns | ss, -40 C | sign-off run |
+| Power-down exit to first correct read | 20 ns | 18.66 ns | ss | sign-off run |
 | Retention errors across power-down | 0 | 0 | ss, inputs low and held high | sign-off run |
-| Power-down leakage, VDD and every pin, inputs low | 0.5 uA | 0.0119 uA | tt, 27 C | sign-off run |
-| Power-down leakage, VDD and every pin, inputs and clock held high | 0.5 uA | 0.0120 uA | tt, 27 C | sign-off run |
-| Power-down leakage (stretch) | 5 uA | 3.37 uA | ff, 125 C | sign-off run |
-| Read energy, WEN low | 4 pJ | 1.73 pJ | tt | sign-off run |
-| Read energy with a write in the cycle | none | 2.53 pJ | tt | sign-off run |
+| Power-down leakage, VDD and every pin, inputs low | 0.5 uA | 0.0120 uA | tt, 27 C | sign-off run |
+| Power-down leakage, VDD and every pin, inputs and clock held high | 0.5 uA | 0.0121 uA | tt, 27 C | sign-off run |
+| Power-down leakage (stretch) | 5 uA | 3.38 uA | ff, 125 C | sign-off run |
+| Read energy, WEN low | 4 pJ | 3.09 pJ | tt | sign-off run |
+| Read energy with a write in the cycle | none | 3.99 pJ | tt | sign-off run |
 | Power-down entry: read errors, retention errors | 0 and 0 | 0 and 0 | ss | sign-off run |
 | Power-down entry: PD rising to RDATA and ERR low for good | 1 cycle | 0 cycles (never high) | ss | sign-off run |
-| Power-down entry: highest wordline after PD rises | 100 mV | 2.9 mV | ss | sign-off run |
-| Power-down entry: rail fall by the end of the run | at least 100 mV | 371 mV | ss | sign-off run |
+| Power-down entry: highest wordline after PD rises | 100 mV | 2.8 mV | ss | sign-off run |
+| Power-down entry: rail fall by the end of the run | at least 100 mV | 522 mV | ss | sign-off run |
 | Header drop with the clock running | 15 mV | 9.4 mV | ss | sign-off run |
 | PD falling to VDDP settled | 8 ns | 4.50 ns | ss | sign-off run |
 | clock_gen edges out of order | 0 | 0 | every corner | sign-off run |
 | slice_read drawn: DRC errors, LVS | 0, match | 0, match | | sign-off run of the slice configuration |
-| Extracted slice: main flip-flop capture point before its clock edge | 20 to 80 ps | 140.2 ps at ss, 54.9 ps at ff (misses at ss and sf) | | sign-off run of the slice configuration (pending) |
+| Extracted slice: main flip-flop capture point before its clock edge | 20 to 80 ps | 76.0 ps at sf, 22.6 ps at fs (68.9 ss, 42.2 tt, 26.8 ff) | | sign-off run of the slice configuration |
+| Extracted slice: capture point at the slow and cold crossing | 20 to 80 ps | 91.0 ps (pending) | ss, 1.08 V, -40 C | `signoff sim` of capture, Crossings of rf16x16 |
 | Planted faults caught | every one | 2 of 2 (clock_gen tap, layout short) | | sign-off runs of both configurations |
+
+The read energy rose from 1.73 pJ on the schematic slice (run of commit 139fe58) to 3.09 pJ with the drawn
+slice extracted. The extracted slice takes about 15 fF on its clock pin (the capture bench's pin figure at
+tt) against about 3 fF estimated for the schematic, and drives about 11 fF of local inverted clock; no
+breakdown of the energy by net was run.
 
 The whole macro has 4,487 transistors (`make count`), under the 4,500 that keep the whole-macro runs inside
 their time limit.
@@ -129,6 +137,9 @@ The tests, which run the measurement tests, draw the slice and then run the whol
 configurations, the macro (`signoff/rf16x16.toml`) and the drawn slice (`signoff/slice_read.toml`):
 
     make check
+
+`make check` fails unless the drawn slice's configuration ends `SIGNOFF PASS` and the macro's ends
+`SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 Each configuration carries its planted faults as `[[fault]]` entries, patches under `tests/faults/` that
 signoff applies to a copy: a read wordline enable taken from the wrong tap of the clock_gen delay chain,
