@@ -8,7 +8,8 @@
 .include ../cells/slice_read.sp
 
 * read of cycle 1 (R = 5 ns), row 0 stores 1 and row 1 stores 0
-* The word line rises after the precharge pulse has ended at every corner (at 5.9 ns at ss).
+* The word line rises after the precharge pulse has ended at every corner (at ss pch_b rises 882 ps after
+* the clock edge in the clock_gen bench, near 5.9 ns here).
 .param tread=6n sel0=1 sel1=0
 
 * rising clock edge that closes the shadow latch after the read
@@ -25,15 +26,15 @@ xdclk clk_in clk vddp 0 inv wn=2.0u wp=4.0u
 
 * The macro's clock generator makes clk_s, pch_b and sdl_rst, so the precharge and reset pulses stretch and
 * shrink with the corner as they do in the macro. wen is held low: no write.
-xcg clk 0 clk_r clk_w clk_d pch_d sdl_rst rwl_en wwl_en vddp 0 clock_gen
+xcg clk 0 clk_r clk_w clk_d pch_d rst_d rwl_en wwl_en vddp 0 clock_gen
 
 * The other 15 slices as lumped pin loads, from the pin figures this bench prints for the extracted slice
-* at tt (clk_s 15.0 fF, pch_b 4.0 fF) and one 0.7u reset gate with its stub (1.3 fF) on sdl_rst, plus
-* the macro's 16.2 fF of wire on each. The error register's clock pin (about 2 fF) is left out.
+* at tt (clk_s 15.0 fF, pch_b 4.0 fF, sdl_rst 0.8 fF), plus the macro's 16.2 fF of wire on each. The error
+* register's clock pin (about 2 fF, the estimate of the clock_gen bench) is left out.
 ccks clk_d 0 241.2f
 cpch pch_d 0 76.2f
-crst sdl_rst 0 35.7f
-* the generator's other outputs, loads of the clock_gen bench
+crst rst_d 0 28.2f
+* the generator's other outputs, lumped at the totals of the clock_gen bench
 cclkr clk_r 0 16f
 cclkw clk_w 0 48f
 crwlen rwl_en 0 50f
@@ -42,6 +43,7 @@ cwwlen wwl_en 0 50f
 * pin current sensors
 vsclk clk_d clk_s 0
 vspch pch_d pch_b 0
+vsrst rst_d sdl_rst 0
 
 * read word lines, high from tread to the next R
 vrwl0 rwl0_in 0 pwl(0 {vdd} {tread} {vdd} {tread+50p} {vdd-sel0*vdd} 10n {vdd-sel0*vdd} 10.05n {vdd})
@@ -91,7 +93,7 @@ cerr err 0 8f
 .control
 set num_threads=1
 option trtol=1
-save v(vddp) v(rwl0) v(rwl1) v(lbl0) v(xs.gbl) v(xs.sdl) v(clk_s) v(pch_b) v(sdl_rst) v(xs.q) v(xs.sh) v(err) i(vsclk) i(vspch)
+save v(vddp) v(rwl0) v(rwl1) v(lbl0) v(xs.gbl) v(xs.sdl) v(clk_s) v(pch_b) v(sdl_rst) v(xs.q) v(xs.sh) v(err) i(vsclk) i(vspch) i(vsrst)
 
 * read of a 1
 tran 2p 11n 0 10p
@@ -121,6 +123,10 @@ meas tran q_clk integ i(vsclk) from=$&a to=$&b
 let a = t_pchr1 - 150e-12
 let b = t_pchr1 + 250e-12
 meas tran q_pch integ i(vspch) from=$&a to=$&b
+meas tran t_rstr1 when v(sdl_rst)=$vh rise=1 from=5.1n
+let a = t_rstr1 - 150e-12
+let b = t_rstr1 + 250e-12
+meas tran q_rst integ i(vsrst) from=$&a to=$&b
 meas tran v_q find v(xs.q) at=10.8n
 meas tran v_sh find v(xs.sh) at=10.8n
 meas tran v_err find v(err) at=10.8n
@@ -136,6 +142,8 @@ let x = abs(q_clk)/$vs*1e15
 echo "clk_s_pin_ff = $&x"
 let x = abs(q_pch)/$vs*1e15
 echo "pch_b_pin_ff = $&x"
+let x = abs(q_rst)/$vs*1e15
+echo "sdl_rst_pin_ff = $&x"
 let x = (v_q gt $vh) and (v_sh gt $vh) and (v_err lt $vh)
 echo "read1_ok = $&x"
 let dly = t_sdl - 6e-9

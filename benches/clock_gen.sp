@@ -66,8 +66,8 @@ xpl1 pch_b vddp pchload
 cpchpins pch_b vss 59f
 cpch pch_b vss 16f
 
-* sdl_rst load: 16 reset gates of 0.7u with their stubs, 1.3 fF each on the drawn slice (4 real, the rest
-* as 16 fF), and 16 fF of wire
+* sdl_rst load: 16 slice pins of 0.8 fF (the drawn slice, extracted, at tt), as four real 0.7u gates and
+* 10 fF, and 16 fF of wire
 .subckt rstload g vss
 xn0 vss g vss vss sg13_lv_nmos w=0.7u l=0.13u
 .ends rstload
@@ -75,7 +75,7 @@ xsl0 sdl_rst vss rstload
 xsl1 sdl_rst vss rstload
 xsl2 sdl_rst vss rstload
 xsl3 sdl_rst vss rstload
-csdlpins sdl_rst vss 16f
+csdlpins sdl_rst vss 10f
 csdl sdl_rst vss 16f
 
 * rwl_en and wwl_en loads: 16 decoder nand3 inputs each (4 real, 12 as 2.3 fF) and 12 fF of wire

@@ -46,7 +46,9 @@ xnck ckb clk_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * delayed clock of the master input
 * The first P is wide, so the slow P of fs does not stretch the delay; at 0.45u the capture point at fs fell
-* under 20 ps.
+* under 20 ps. The second stage's N (ckd falling) then sets the delay, and its minimum width makes it
+* longest where the N is slow. The other two devices only move the edges at clk_s rising, when the main
+* stack opens the master anyway, so they are minimum (P twice the N).
 xpckx ckx clk_s vddp vddp sg13_lv_pmos w=0.7u l=0.13u
 xnckx ckx clk_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpckd ckd ckx vddp vddp sg13_lv_pmos w=0.3u l=0.13u

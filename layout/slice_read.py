@@ -179,6 +179,46 @@ def pair(n_size, p_size, bottom):
     return n_device, p_device
 
 
+# An inverter with its rails along the bottom and its output strip along the top; the input contact sits
+# below the gate line, on a track or at a given x.
+def inverter_up(n_size, p_size, bottom, out_net, out_index, in_net, in_index=None, in_x=None):
+    n_device, p_device = pair(n_size, p_size, bottom)
+    to_rail(n_device, n_device.low)
+    to_rail(p_device, p_device.low)
+    strip(n_device, n_device.high, p_device, p_device.high)
+    if out_index is not None:
+        on_track(out_net, out_index, p_device.high)
+    shared_gate(n_device, p_device, in_net, in_index, x=in_x, shift=-0.155)
+    return n_device, p_device
+
+
+# The same upside down: output strip along the bottom, rails along the top, input contact above the gate.
+def inverter_down(n_size, p_size, bottom, out_net, out_index, in_net, in_index):
+    n_device, p_device = pair(n_size, p_size, bottom)
+    strip(n_device, n_device.low, p_device, p_device.low)
+    on_track(out_net, out_index, p_device.low)
+    to_rail(n_device, n_device.high)
+    to_rail(p_device, p_device.high)
+    shared_gate(n_device, p_device, in_net, in_index, shift=0.155)
+    return n_device, p_device
+
+
+# Clocked feedback of a latch that holds while clk_s is high: output along the bottom, the clocked devices
+# next to it and the data devices at the rails; the caller wires the data gate.
+def feedback_down(p_sizes, bottom, out_net, out_index):
+    n_stack = stack("n", [(0.15, 0.13), (0.15, 0.13)], bottom)
+    p_stack = stack("p", p_sizes, bottom)
+    strip(n_stack[0], n_stack[0].low, p_stack[0], p_stack[0].low)
+    on_track(out_net, out_index, p_stack[0].low)
+    to_rail(n_stack[1], n_stack[1].high)
+    to_rail(p_stack[1], p_stack[1].high)
+    internal(n_stack[0], n_stack[0].high)
+    internal(p_stack[0], p_stack[0].high)
+    gate(n_stack[0], "clk_s", 2, shift=0.125)
+    gate(p_stack[0], "ckb", 4, shift=0.125)
+    return n_stack, p_stack
+
+
 taps = []
 
 
@@ -261,12 +301,7 @@ gate(gbl_p, "pch_b", 2)
 y = y - 0.81 - GAP
 
 # local clock phase
-clock_n, clock_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
-to_rail(clock_n, clock_n.low)
-to_rail(clock_p, clock_p.low)
-strip(clock_n, clock_n.high, clock_p, clock_p.high)
-on_track("ckb", 4, clock_p.high)
-shared_gate(clock_n, clock_p, "clk_s", 2, shift=-0.155)
+clock_n, clock_p = inverter_up((0.15, 0.13), (0.3, 0.13), y - 0.87, "ckb", 4, "clk_s", 2)
 pin("clk_s", TRACK[2], clock_n.gate_y - 0.155)
 y = min(clock_n.bottom, clock_p.bottom) - GAP
 
@@ -275,26 +310,12 @@ y = min(clock_n.bottom, clock_p.bottom) - GAP
 # error gate, driven by the slave's wide inverter.
 
 # slave inverter, output at its bottom
-qb_n, qb_p = pair((0.3, 0.13), (0.6, 0.13), y - 0.9)
-strip(qb_n, qb_n.low, qb_p, qb_p.low)
-on_track("qb", 0, qb_p.low)
+qb_n, qb_p = inverter_down((0.3, 0.13), (0.6, 0.13), y - 0.9, "qb", 0, "q", 1)
 pin("qb", 1.9, qb_p.low)
-to_rail(qb_n, qb_n.high)
-to_rail(qb_p, qb_p.high)
-shared_gate(qb_n, qb_p, "q", 1, shift=0.155)
 y = min(qb_n.bottom, qb_p.bottom) - GAP
 
 # slave feedback, output at its bottom; qb comes down on Metal1 beside track 3
-slave_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.51)
-slave_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.13)], y - 1.51)
-strip(slave_feedback_n[0], slave_feedback_n[0].low, slave_feedback_p[0], slave_feedback_p[0].low)
-on_track("q", 1, slave_feedback_p[0].low)
-to_rail(slave_feedback_n[1], slave_feedback_n[1].high)
-to_rail(slave_feedback_p[1], slave_feedback_p[1].high)
-internal(slave_feedback_n[0], slave_feedback_n[0].high)
-internal(slave_feedback_p[0], slave_feedback_p[0].high)
-gate(slave_feedback_n[0], "clk_s", 2, shift=0.125)
-gate(slave_feedback_p[0], "ckb", 4, shift=0.125)
+slave_feedback_n, slave_feedback_p = feedback_down([(0.15, 0.13), (0.15, 0.13)], y - 1.51, "q", 1)
 shared_gate(slave_feedback_n[1], slave_feedback_p[1], "qb", x=TRACK[3])
 m1(TRACK[3] - 0.08, slave_feedback_n[1].gate_y, TRACK[3] + 0.08, qb_n.low)
 y = slave_feedback_n[0].bottom - GAP
@@ -331,12 +352,7 @@ gate(master_feedback_n[1], "ckb", 4)
 y = master_feedback_n[0].bottom - GAP
 
 # master inverter
-master_inverter_n, master_inverter_p = pair((0.15, 0.13), (0.6, 0.13), y - 0.87)
-to_rail(master_inverter_n, master_inverter_n.low)
-to_rail(master_inverter_p, master_inverter_p.low)
-strip(master_inverter_n, master_inverter_n.high, master_inverter_p, master_inverter_p.high)
-on_track("m", 3, master_inverter_p.high)
-shared_gate(master_inverter_n, master_inverter_p, "mb", 1, shift=-0.155)
+master_inverter_n, master_inverter_p = inverter_up((0.15, 0.13), (0.6, 0.13), y - 0.87, "m", 3, "mb", 1)
 y = min(master_inverter_n.bottom, master_inverter_p.bottom) - GAP
 
 # narrow master input stack on the delayed clock, above the main one, so that the main input gates
@@ -351,19 +367,11 @@ y = master_input_late[0].bottom - GAP
 
 # delayed clock of the master input
 # ckx and ckd run on Metal1 at the x of the clk_s track, under its wire, which has no via there.
-delay_out_n, delay_out_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
-to_rail(delay_out_n, delay_out_n.low)
-to_rail(delay_out_p, delay_out_p.low)
-strip(delay_out_n, delay_out_n.high, delay_out_p, delay_out_p.high)
-shared_gate(delay_out_n, delay_out_p, "ckx", x=TRACK[2], shift=-0.155)
+delay_out_n, delay_out_p = inverter_up((0.15, 0.13), (0.3, 0.13), y - 0.87, "ckd", None, "ckx", in_x=TRACK[2])
 m1(TRACK[2] - 0.08, delay_out_n.high, TRACK[2] + 0.08, master_input_late[1].gate_y)
 y = min(delay_out_n.bottom, delay_out_p.bottom) - GAP
 
-delay_in_n, delay_in_p = pair((0.15, 0.13), (0.7, 0.13), y - 0.87)
-to_rail(delay_in_n, delay_in_n.low)
-to_rail(delay_in_p, delay_in_p.low)
-strip(delay_in_n, delay_in_n.high, delay_in_p, delay_in_p.high)
-shared_gate(delay_in_n, delay_in_p, "clk_s", 2, shift=-0.155)
+delay_in_n, delay_in_p = inverter_up((0.15, 0.13), (0.7, 0.13), y - 0.87, "ckx", None, "clk_s", 2)
 m1(TRACK[2] - 0.08, delay_in_n.high, TRACK[2] + 0.08, delay_out_n.gate_y - 0.155)
 y = min(delay_in_n.bottom, delay_in_p.bottom) - GAP
 
@@ -398,12 +406,7 @@ latch_top = y - max(0.0, below - above)
 junction = round((junction + latch_top) * 200) / 200
 reach = master_input_n[0].bottom - junction
 
-sdlb_n, sdlb_p = pair((0.15, 0.13), (0.3, 0.13), latch_top + offsets["inverter"])
-to_rail(sdlb_n, sdlb_n.low)
-to_rail(sdlb_p, sdlb_p.low)
-strip(sdlb_n, sdlb_n.high, sdlb_p, sdlb_p.high)
-on_track("sdlb", 1, sdlb_p.high)
-shared_gate(sdlb_n, sdlb_p, "sdl", 3, shift=-0.155)
+sdlb_n, sdlb_p = inverter_up((0.15, 0.13), (0.3, 0.13), latch_top + offsets["inverter"], "sdlb", 1, "sdl", 3)
 
 gbl_keeper = mos("p", 0.15, 0.3, latch_top + offsets["keeper"])
 to_track(gbl_keeper, gbl_keeper.low, "gbl", 5)
@@ -457,25 +460,11 @@ for master, shadow in ((master_input_p[0], shadow_input_p[1]), (master_input_n[0
 y = shadow_input_p[0].bottom - GAP
 
 # shadow inverter
-shadow_inverter_n, shadow_inverter_p = pair((0.15, 0.13), (0.6, 0.13), y - 0.9)
-strip(shadow_inverter_n, shadow_inverter_n.low, shadow_inverter_p, shadow_inverter_p.low)
-on_track("sh", 3, shadow_inverter_p.low)
-to_rail(shadow_inverter_n, shadow_inverter_n.high)
-to_rail(shadow_inverter_p, shadow_inverter_p.high)
-shared_gate(shadow_inverter_n, shadow_inverter_p, "shb", 1, shift=0.155)
+shadow_inverter_n, shadow_inverter_p = inverter_down((0.15, 0.13), (0.6, 0.13), y - 0.9, "sh", 3, "shb", 1)
 y = min(shadow_inverter_n.bottom, shadow_inverter_p.bottom) - GAP
 
 # shadow feedback
-shadow_feedback_n = stack("n", [(0.15, 0.13), (0.15, 0.13)], y - 1.51)
-shadow_feedback_p = stack("p", [(0.15, 0.13), (0.15, 0.2)], y - 1.51)
-strip(shadow_feedback_n[0], shadow_feedback_n[0].low, shadow_feedback_p[0], shadow_feedback_p[0].low)
-on_track("shb", 1, shadow_feedback_p[0].low)
-to_rail(shadow_feedback_n[1], shadow_feedback_n[1].high)
-to_rail(shadow_feedback_p[1], shadow_feedback_p[1].high)
-internal(shadow_feedback_n[0], shadow_feedback_n[0].high)
-internal(shadow_feedback_p[0], shadow_feedback_p[0].high)
-gate(shadow_feedback_n[0], "clk_s", 2, shift=0.125)
-gate(shadow_feedback_p[0], "ckb", 4, shift=0.125)
+shadow_feedback_n, shadow_feedback_p = feedback_down([(0.15, 0.13), (0.15, 0.2)], y - 1.51, "shb", 1)
 shared_gate(shadow_feedback_n[1], shadow_feedback_p[1], "sh", 3)
 y = shadow_feedback_p[0].bottom - GAP
 
@@ -487,12 +476,7 @@ m1(TRACK[0], y - 0.105, TRACK[2], y + 0.105)
 y = y - 0.24
 
 # local copy of q for the error gate
-ql_n, ql_p = pair((0.15, 0.13), (0.3, 0.13), y - 0.87)
-to_rail(ql_n, ql_n.low)
-to_rail(ql_p, ql_p.low)
-strip(ql_n, ql_n.high, ql_p, ql_p.high)
-on_track("ql", 4, ql_p.high)
-shared_gate(ql_n, ql_p, "qb", 2, shift=-0.155)
+ql_n, ql_p = inverter_up((0.15, 0.13), (0.3, 0.13), y - 0.87, "ql", 4, "qb", 2)
 y = min(ql_n.bottom, ql_p.bottom) - GAP
 
 # error gate, err = not (q sh + qb shb)

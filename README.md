@@ -115,8 +115,8 @@ corners that the row names.
 
 The read energy rose from 1.73 pJ on the schematic slice (run of commit 139fe58) to 3.09 pJ with the drawn
 slice extracted. The extracted slice takes about 15 fF on its clock pin (the capture bench's pin figure at
-tt) against about 3 fF estimated for the schematic, and drives about 11 fF of local inverted clock; no
-breakdown of the energy by net was run.
+tt) against about 3 fF estimated for the schematic, and drives about 11 fF of local inverted clock (the
+extracted netlist's capacitances on ckb, summed); no breakdown of the energy by net was run.
 
 The whole macro has 4,487 transistors (`make count`), under the 4,500 that keep the whole-macro runs inside
 their time limit.

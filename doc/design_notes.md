@@ -120,23 +120,23 @@ at every corner.
    reset (the capture bench at ss found no gbl precharge or latch reset edge either).
 
 4. The slave (inverter, feedback and transmission gate) moved right above the master, so m and q are both
-   short wires (3.5 and 2.9 fF), and qb, driven by the slave's 0.6/0.3 um inverter, takes the long track
-   down to the error gate, where a minimum inverter makes the gate's own copy of q. This alone left the
-   capture point at 84 ps at tt. Runs of that extracted netlist at tt with one group of capacitances removed
-   each gave 71 ps without m's, 58 without sdl's, 61 without mb's, 59 without clk_s's and ckb's, and 33
-   without any, so no single wire sets it in a cell this tall and narrow. The delayed stack of attempt 3 came
-   back, now above the main input stack instead of between it and the latch, so that the main input gates
-   keep short sdl wires of equal length to the shadow's (sdl 7.8 fF against 9.1 fF in attempt 3). The first
-   delay P grew to 0.7 um, because at 0.45 um the slow P of fs stretched the delay and the master captured
-   under 20 ps before the edge there. gbl now carries 10.3 fF, so its precharge device grew from 0.6 to
-   1.0 um, which brings it to 95% inside the precharge pulse at every corner (500 ps of a 644 ps pulse at
-   ss). Widths were first tried by editing the widths in the extracted netlist and running ngspice on the
-   capture bench's deck, then drawn and run with `signoff sim`: 0.25 um gave 19.2 ps at fs, and 0.23 um
-   20.9 ps at fs and 77.7 ps at sf. The spread between sf and fs stayed near 56 ps for every stack width,
-   first P width and main stack width tried, against a band 60 ps wide. After the master's input P stack
-   grew (next section), 0.23 um captured 82.7 ps before the edge at sf, and the stack went to 0.26 um:
-   68.9, 42.2, 26.8, 76.0 and 22.6 ps at ss, tt, ff, sf and fs (`signoff sim` of the capture bench at each
-   corner). The margins at sf and fs are 4 and 2.6 ps.
+   short wires (3.5 and 2.9 fF; here and below, the extracted netlist's capacitances on the net, summed), and
+   qb, driven by the slave's 0.6/0.3 um inverter, takes the long track down to the error gate, where a minimum
+   inverter makes the gate's own copy of q. This alone left the capture point at 84 ps at tt. Runs of that
+   extracted netlist at tt with one group of capacitances removed each gave 71 ps without m's, 58 without
+   sdl's, 61 without mb's, 59 without clk_s's and ckb's, and 33 without any, so no single wire sets it in a
+   cell this tall and narrow. The delayed stack of attempt 3 came back, now above the main input stack instead
+   of between it and the latch, so that the main input gates keep short sdl wires of equal length to the
+   shadow's (sdl 7.8 fF against 9.1 fF in attempt 3). The first delay P grew to 0.7 um, because at 0.45 um the
+   slow P of fs stretched the delay and the master captured under 20 ps before the edge there. gbl now carries
+   10.3 fF, so its precharge device grew from 0.6 to 1.0 um, which brings it to 95% inside the precharge pulse
+   at every corner (500 ps of a 644 ps pulse at ss). Widths were first tried by editing the widths in the
+   extracted netlist and running ngspice on the capture bench's deck, then drawn and run with `signoff sim`:
+   0.25 um gave 19.2 ps at fs, and 0.23 um 20.9 ps at fs and 77.7 ps at sf. The spread between sf and fs
+   stayed near 56 ps for every stack width, first P width and main stack width tried, against a band 60 ps
+   wide. After the master's input P stack grew (next section), 0.23 um captured 82.7 ps before the edge at sf,
+   and the stack went to 0.26 um: 68.9, 42.2, 26.8, 76.0 and 22.6 ps at ss, tt, ff, sf and fs (`signoff sim`
+   of the capture bench at each corner). The margins at sf and fs are 4 and 2.6 ps.
 
 The capture bench itself changed on the way. Its precharge and reset pulses were fixed sources with the
 widths of tt, so at ss the latch reset had about half the time it has in the macro, where clock_gen
@@ -145,7 +145,9 @@ for that reason alone. The bench now takes clk_s, pch_b and sdl_rst from the mac
 15 slices as lumped pin loads taken from the pin figures the bench prints at tt, and finds the capture point
 and the shadow's closing point by bisection to 2 ps (9 and 8 runs) instead of a sweep (about 20 and 13 runs),
 which halves its run time. The clock_gen bench's clk_s, pch_b and sdl_rst loads follow the drawn slice too
-(15 fF of clock pin a slice instead of 3 fF); clock_gen was not resized.
+(15 fF of clock pin a slice instead of 3 fF); clock_gen was not resized. The first lumped reset load took
+1.3 fF a slice from an estimate of the gate; the bench now prints the reset pin's charge too (0.8 fF at tt),
+and both benches use that.
 
 ## Master kept an old 1 in the shortest window cycles
 With the delayed stack drawn, the window sweep on the extracted slice left one late read unflagged at ss and
