@@ -76,10 +76,10 @@ macro simulates it extracted. The design notes record how its capture point was 
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`.ci/run`, which calls `make check`) of commit f9595c2
+Every figure below comes from the whole sign-off run (`.ci/run`, which calls `make check`) of commit ee30e82
 in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the macro (only the model and controller
-rows fail, all pending) and SIGNOFF PASS for the drawn slice, in 41.7 minutes on 8 cores, unless the last
-column names another run. Every bench of the macro simulates the drawn read slice extracted (Magic, wiring
+rows fail, all pending) and SIGNOFF PASS for the drawn slice, in 44.5 minutes on 8 cores, unless the last
+column names another run. The run of commit f9595c2 (41.7 minutes) printed the same figures. Every bench of the macro simulates the drawn read slice extracted (Magic, wiring
 capacitance); every other block is a schematic with estimated wire loads. "Worst" is the worst value over the
 corners that the row names.
 

@@ -146,8 +146,11 @@ for that reason alone. The bench now takes clk_s, pch_b and sdl_rst from the mac
 and the shadow's closing point by bisection to 2 ps (9 and 8 runs) instead of a sweep (about 20 and 13 runs),
 which halves its run time. The clock_gen bench's clk_s, pch_b and sdl_rst loads follow the drawn slice too
 (15 fF of clock pin a slice instead of 3 fF); clock_gen was not resized. The first lumped reset load took
-1.3 fF a slice from an estimate of the gate; the bench now prints the reset pin's charge too (0.8 fF at tt),
-and both benches use that.
+1.3 fF a slice from an estimate of the gate; the bench now prints the reset pin's charge too (0.8 fF at tt
+in the run that set the loads, 0.95 fF in the sign-off run of commit ee30e82 with the lighter lumped load),
+and both benches use 0.8 fF. That figure integrates the pin current from 150 ps before to 250 ps after the
+reset pulse's rising edge, which at ff (0.04 fF) and fs (0.48 fF) takes in the pulse's falling edge too, so
+it only stands at tt, ss and sf; no row judges it.
 
 ## Master kept an old 1 in the shortest window cycles
 With the delayed stack drawn, the window sweep on the extracted slice left one late read unflagged at ss and
