@@ -5,7 +5,7 @@ SLICE_CONFIG := signoff/slice_read.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff typical bench count ic layout pictures clean
+.PHONY: all check test signoff typical bench count ic layout pictures clean model-params records datasheet-plots
 
 all: check
 
@@ -45,6 +45,21 @@ signoff: layout
 # one bench at one corner while designing: make bench BENCH=read_path CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the model's parameters at tt, measured on the blocks, as the copy that the logic benches use
+model-params:
+	signoff sim $(CONFIG) model --corner tt --out build/model-params
+	cp build/model-params/spec/model/tt/rf16x16_params.svh model/rf16x16_params.svh
+
+# long records on the model with the replay controller, at tt and ss, into doc/records
+records:
+	signoff sim $(CONFIG) model --corner tt --out build/records/tt
+	signoff sim $(CONFIG) model --corner ss --out build/records/ss
+	$(PYTHON) model/records.py build/records doc/records
+
+# datasheet plots from the last sign-off run of the macro: make datasheet-plots RUN="commit abc1234"
+datasheet-plots:
+	$(PYTHON) doc/datasheet_plots.py build/signoff/rf16x16 "$(RUN)"
 
 count:
 	$(PYTHON) -m rfmeasure.netlist cells rf16x16 bitslice slice_read

@@ -13,7 +13,10 @@ vsel8 sel8src 0 pwl(0 0 {t0+0.5*period} 0 {t0+0.5*period+tr} {vdd} {t0+1.5*perio
 
 .options method=gear
 .save v(clk) v(clk_s) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
-.tran 10p {t0+3*period+0.3n}
+.param tstep=20p
+* The slack moved by 8 ps (0.25%) with the step halved to 10p, three samples at each temperature, outside
+* the sign-off run; the 20p step saves a third of each run.
+.tran {tstep} {t0+3*period+0.3n}
 
 .control
 set num_threads=1

@@ -5,8 +5,7 @@ The plan of the macro was reviewed before circuit work, by reviewers who saw onl
 specification, the locked limits and the plan, and a second review of the plan added cases
 S1 to S4. Each finding below has its failing case, its severity, the fix and the test or
 run that covers it. Findings F1 to F4 come from a review of the first landed schematic
-macro. A finding whose part is not built yet says so, and its part is on the
-pending list (signoff/pending).
+macro. Every finding's part is built now.
 
 .. list-table::
    :header-rows: 1
@@ -47,25 +46,33 @@ pending list (signoff/pending).
        clears REN, WEN and the error register, until the second clock edge after PD falls.
        The controller must act on ERR only for reads it issued.
      - Bench wake with the inputs held low and held high (held = 1 tries a write and a read
-       during the hold): retention errors and flags. The controller part is not built yet.
+       during the hold): retention errors and flags. controller_bench forces ERR high through
+       power-down and the first edges after wake, and once at an edge where no read is due: no
+       replay, no stretch and no stall (rows controller_bench_failures and _replays).
    * - R5
      - PD rising drops a pending flag or cuts a write.
      - serious
      - The controller applies PD only at a rising edge that registers no write and has no read
        in flight.
-     - Not covered yet; comes with the replay controller and its bench.
+     - controller_bench: PD requested with a read in flight, plain and flagged; a monitor on
+       the macro pins fails any PD rise with a write registered or a read in flight.
    * - R6
      - The core uses a late word before its ERR is known, or a write overtakes a replay.
      - serious
      - Non-speculative delivery at R(n+2), issue blocked on ERR, writes to a row with a read
        awaiting its ERR held, flagged reads replayed in order.
-     - Not covered yet; comes with the replay controller and its bench.
+     - controller_bench: every delivered word checked against the array in acceptance order,
+       late reads made by a droop on the model's supply, writes behind a read awaiting its ERR,
+       plain and flagged; the planted write-hold fault is caught by its failure row.
    * - R7
      - A half-rate replay with a 50% duty captures exactly where the first window closed.
      - serious
      - The replay clock is CLK OR CLK/2, high for 1.5 periods, and the replay's own ERR is
        checked.
-     - Not covered yet; comes with the replay controller and a replay bench at ss.
+     - Bench replay on the transistor macro at ss (a read made late by a short cycle, its ERR,
+       and the stretched clock capturing the replay with its own ERR low), and controller_bench
+       (a replay whose own ERR is forced high is replayed again; the stretched high phase is
+       checked to last at least 7.4 ns).
    * - R8
      - A header sized for 30 mV at tt drops about 42 mV at ss, outside a 2% wake band.
      - minor
@@ -84,7 +91,8 @@ pending list (signoff/pending).
      - A read and a write of the same row in one cycle return a word mixing old and new bits.
      - minor
      - The word is undefined and the controller never issues the pair.
-     - Not covered yet; comes with the replay controller and its bench.
+     - The model returns x in the bits that change, and controller_bench fails any same-row
+       read and write registered together and checks the old word of a same-cycle pair.
    * - S1
      - Row 5 is read at R0, written at R1 (held while the read's ERR is unknown) and read again
        at R2. If the held write sits in a buffer and the read goes first, the read returns
@@ -92,7 +100,8 @@ pending list (signoff/pending).
      - serious
      - Requests take effect in the order the core issued them, and a held write stalls every
        later request. A same-cycle read and write of one row return the old word, then write.
-     - Not built yet: a rule of the replay controller and model, on the pending list.
+     - controller_bench: delivery checked in acceptance order and every held write checked to
+       stall the requests behind it; the same-cycle pair returns the old word, then writes.
    * - S2
      - A wake or leakage bench that raises PD only nanoseconds before measuring leaves VDDP
        charged, so header leakage is under-read and wake starts from a charged rail.
@@ -109,7 +118,8 @@ pending list (signoff/pending).
        falls, and the first access is registered at the third. The controller and model will
        use the same count.
      - Bench wake (first read at the third edge), power_switch block bench (hold release at
-       every corner). Controller and model part not built yet.
+       every corner), the model (pins ignored at the first two edges) and controller_bench
+       (a request held through power-down is registered exactly at the third edge).
    * - S4
      - The controller's clock switch delays the macro clock, so an address launched on the core
        clock can change before the macro's hold time, and a wrong row is read on time with no
@@ -118,7 +128,9 @@ pending list (signoff/pending).
      - Constrain the controller's macro-side ports against the generated macro clock with
        setup, hold and clock-to-output times measured on the transistor macro at slow and fast,
        and include them in the slack rows.
-     - Not built yet: comes with the replay controller's flow script, on the pending list.
+     - controller_flow: the macro-side ports are timed against the generated macro clock with
+       the setup, hold and clock-to-output that the pin_timing bench measured on the transistor
+       blocks at ss and ff (rows controller_setup_slack_* and controller_hold_slack_*).
    * - F1
      - The landed macro in power-down at tt with every input held high: the read and write
        flip-flops took their pins on transmission gates, whose PMOS junctions fed the collapsed

@@ -184,3 +184,23 @@ power-down entry bench, meant as row 3's inverse, carried the even bits high, wh
 holds for pattern 0. A write that got through would then have left the array as it was, and the retention
 rows could not have caught it. Both benches now hold the odd bits high, the true inverse, and each was run
 again at ss with `signoff sim` (wake with held = 1, and entry).
+
+## Bitline capacitance read at half swing
+The model bench first took the local bitline's capacitance as the mean of its small-signal value at full and
+at half swing, and read 52.4 fF at tt against 11.2 fF at full swing. At half swing the merge NAND sits at its
+trip point, and its gain multiplies the gate capacitance of its input, which the discharge crosses far too
+fast to charge. The bench now averages the full and three-quarter swing (11.2 fF at tt), and the model's sum
+of stages came within 1.2% of the extracted read path at tt (`signoff sim` of bench model at tt).
+
+## Merge deck flip-flop not started at ss
+The merge deck of the model bench starts from all nodes at 0 and captured the reset latch with a first clock
+edge at 0.3 ns. At ss the slice flip-flop had not settled by then, q stayed near 0.8 V, qb never fell at the
+measured edge and the clock-to-output measure failed. The first capture now comes at 1.5 ns, and the read
+ramp and second capture follow one nanosecond later (merge deck at tt and ss).
+
+## Model run at the wrong operating point
+The first model run at ss read 1.293 ns against 1.819 ns on the transistors (28.9%). Its parameters had been
+measured at ss, 1.08 V and 125 C, but the model's supply and temperature still defaulted to 1.2 V and 27 C, so
+every stage was scaled to a faster point. The model now starts at the operating point of its parameters,
+and recomputes its timing at every rising edge, so a testbench that sets the supply at time 0 cannot race it.
+The same run then read 1.774 ns (2.5%).
