@@ -1,11 +1,12 @@
 # rf16x16: benches, tests and sign-off
 
+SHELL := /bin/bash
 CONFIG := signoff/rf16x16.toml
 SLICE_CONFIG := signoff/slice_read.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff typical bench count ic layout pictures clean model-params records datasheet-plots
+.PHONY: all check test signoff typical bench count ic layout pictures clean model-params records datasheet-plots pin-timing lint
 
 all: check
 
@@ -25,22 +26,26 @@ layout:
 pictures: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/slice_read_png.py
 
-# the test command of the project: measurement tests, the drawn slice, then the whole sign-off
-check: test signoff
+# the test command of the project: measurement tests, the controller's lint, the drawn slice, then the whole sign-off
+check: test lint signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run at once, the drawn slice on one core beside the macro's runs. The slice must
-# pass outright, since nothing of it is pending; the macro may end open with only pending items failing.
+lint:
+	verilator --lint-only -Wall rtl/replay_ctrl.sv
+
+# Both configurations run at once, the drawn slice on one core beside the macro's runs, and both must
+# pass outright.
 signoff: layout
 	@mkdir -p build; status=0; \
 	signoff run $(SLICE_CONFIG) -j 1 > build/signoff_slice_read.log 2>&1 & slice=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff_rf16x16.log; test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	wait $$slice || status=$$?; \
 	echo "== slice_read"; cat build/signoff_slice_read.log; \
 	tail -n 1 build/signoff_slice_read.log | grep -qE "^SIGNOFF PASS( |$$)" || { echo "slice_read is not SIGNOFF PASS"; status=1; }; \
-	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
+	tail -n 1 build/signoff_rf16x16.log | grep -qE "^SIGNOFF PASS( |$$)" || { echo "rf16x16 is not SIGNOFF PASS"; status=1; }; \
+	echo "Open rows (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=read_path CORNER=ss
 bench:
@@ -56,6 +61,10 @@ records:
 	signoff sim $(CONFIG) model --corner tt --out build/records/tt
 	signoff sim $(CONFIG) model --corner ss --out build/records/ss
 	$(PYTHON) model/records.py build/records doc/records
+
+# the macro's setup, hold and clock-to-output at ss and ff, for the controller's flow
+pin-timing:
+	$(PYTHON) benches/pin_timing.py
 
 # datasheet plots from the last sign-off run of the macro: make datasheet-plots RUN="commit abc1234"
 datasheet-plots:

@@ -11,7 +11,10 @@ vsel8 sel8src 0 pwl(0 0 {t0+0.5*period} 0 {t0+0.5*period+tr} {vdd} {t0+1.5*perio
 .include inc/read_slice.inc
 .include inc/column_ic.inc
 
-.options method=gear
+.options method=gear gminsteps=0
+* Without gmin stepping the operating point goes straight to source stepping. At -40 C both gmin
+* methods failed first in most samples and cost about 6 s a run; the solution was the same to 1 mV
+* at every node (samples 1 at -40 and 125 C, outside the sign-off run).
 .save v(clk) v(clk_s) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
 .param tstep=20p
 * The slack moved by 8 ps (0.25%) with the step halved to 10p, three samples at each temperature, outside

@@ -21,6 +21,14 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CORNERS = {"tt": (1.2, 27), "ss": (1.08, 125), "ff": (1.32, -40), "sf": (1.08, -40), "fs": (1.32, 125)}
 
 
+def finish(figure, axis, title, path, legend):
+    axis.set_title(title, fontsize=9)
+    axis.legend(**legend)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def figures(path):
     if not path.exists():
         sys.exit(f"datasheet plots: missing {path}")
@@ -79,11 +87,7 @@ def access_plot(run, name, out):
     axis.axhline(1.2, color="r", lw=0.8, ls="--")
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("read access, CLK to latch (ns)")
-    axis.set_title(f"Read access ({name})", fontsize=9)
-    axis.legend(fontsize=6, loc="upper right")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "access.png", dpi=90)
+    finish(figure, axis, f"Read access ({name})", out / "access.png", {"fontsize": 6, "loc": "upper right"})
     binary.unlink()
 
 
@@ -109,11 +113,7 @@ def window_plot(run, name, out):
     axis.set_yticks(range(len(labels)))
     axis.set_yticklabels(labels, fontsize=8)
     axis.set_xlabel("latch settle time after the capture edge (ps); shaded: the 100 ps band")
-    axis.set_title(f"Window sweep ({name})", fontsize=9)
-    axis.legend(fontsize=7, loc="lower right")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "window.png", dpi=90)
+    finish(figure, axis, f"Window sweep ({name})", out / "window.png", {"fontsize": 7, "loc": "lower right"})
 
 
 def mismatch_plot(run, name, out):
@@ -131,11 +131,7 @@ def mismatch_plot(run, name, out):
         axis.hist(values, bins=20, alpha=0.6, label=f"ss, 1.08 V, {temperature} C ({len(values)} samples)")
     axis.set_xlabel("window close less latch settle (ns)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Mismatch window slack ({name})", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "mismatch.png", dpi=90)
+    finish(figure, axis, f"Mismatch window slack ({name})", out / "mismatch.png", {"fontsize": 7})
 
 
 def main():

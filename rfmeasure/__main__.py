@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import memory, power, window
+from . import memory, power, replay, window
 from .waves import WaveError, Waves
 
 
@@ -20,7 +20,7 @@ def read_list(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rfmeasure")
-    parser.add_argument("kind", choices=["checkerboard", "stored", "window", "mismatch", "wake", "entry"])
+    parser.add_argument("kind", choices=["checkerboard", "stored", "window", "mismatch", "wake", "entry", "replay"])
     parser.add_argument("file")
     parser.add_argument("--first", type=int, default=3, help="first write or read edge")
     parser.add_argument("--reads", help="window and mismatch: EDGE:BIT,...")
@@ -65,6 +65,9 @@ def main(argv=None):
                 "vddp_drop_mv": (waves.at("xdut.vddp", pd_rise[0]) - waves["xdut.vddp"][-1]) * 1e3,
                 "vddp_end_mv": float(waves["xdut.vddp"][-1]) * 1e3,
             }
+        elif args.kind == "replay":
+            rows = replay.parse_rows(args.rows)
+            figures = replay.replay_figures(waves, rows, args.first, logic_level_pattern(waves), vdd)
         else:
             if not args.reads:
                 raise WaveError("--reads is required")

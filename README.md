@@ -9,8 +9,14 @@ Domino Register File in 22 nm Tri-Gate CMOS Featuring In-Situ Timing Margin and 
 to Within-Die Variation, Voltage Droop, Temperature and Aging* (Kulkarni et al., IEEE JSSC, January 2016),
 section II.C, with the error compaction of its section II.E.
 
+The replay controller `rtl/replay_ctrl.sv` sits between the core and the macro. It passes a word on only once
+its ERR is known, and repeats a flagged read on a stretched half-rate clock, so the core never uses a late
+word. A real-number model, `model/rf16x16_model.sv`, has the macro's pins and its timing written as the read
+path's equations, with parameters measured on the blocks.
+
 Every block is a hand-written SPICE subcircuit under `cells/`. The benches are plain ngspice decks under
-`benches/`, and the measurement scripts are the Python package `rfmeasure/`.
+`benches/`, and the measurement scripts are the Python package `rfmeasure/`. The datasheet,
+`doc/datasheet.md`, gives the pin timing, the controller's rules and every result.
 
 ## Block diagram
 
@@ -74,76 +80,82 @@ The drawn cell is judged alone in its own configuration, `signoff/slice_read.tom
 the capture bench on the extracted netlist, with the macro's clock_gen driving it), and every bench of the
 macro simulates it extracted. The design notes record how its capture point was brought into the band.
 
+## Replay controller
+
+```
+  core ◄──► replay_ctrl ──► macro_clk, RADDR, REN, WADDR, WEN, WDATA, PD ──► rf16x16
+                  ▲                                                              │
+                  └──────────────────────── RDATA, ERR ◄──────────────────────────┘
+```
+
+The controller runs on the core clock and drives the macro's clock too. A read accepted at rising edge k is
+registered by the macro at k+2, captured at that cycle's falling edge, registered by the controller at k+3 and
+passed to the core at k+4, once its ERR has been sampled low. On a flag the controller stops issuing, switches
+the macro clock glitch-free to CLK OR CLK/2 (7.5 ns high, 2.5 ns low at 200 MHz), and replays the flagged read
+and the reads behind it one at a time, each with its own ERR checked, before it switches back. A write to a
+row whose read is still awaiting its ERR waits, and so does everything behind it. PD is raised only with
+nothing in flight. The datasheet gives the full rules and a timing diagram.
+
+`tb/controller_bench.sv` checks the controller around the model against those rules (delivered words against
+an array kept in acceptance order, and monitors on the macro pins), `tb/controller_reset.sv` fails on any
+unknown output after reset, and `flow/run.sh` takes the controller through the kit's stock OpenROAD flow and
+times it at the slow and the fast Liberty corner with a 5% derate. Its macro-side ports are timed against the
+generated macro clock with setup, hold and clock-to-output times that `benches/pin_timing.py` measured on the
+transistor macro at ss and ff (`flow/macro_pins.tcl`, generated).
+
+## Model
+
+The model's read access time is the sum of the precharge pulse, the wordline delay, the bitline discharge
+(charge over read current) and the merge and latch delay, each scaled with supply and temperature by an
+alpha-power law. Bench model measures these parameters on the blocks in the sign-off run, runs the model with
+them and compares its access time with the read path on the extracted slice. The long records that transistors
+can't carry, flags and throughput with replay against clock period and supply droop at tt and ss, come from
+`make records` and are kept in `doc/records/`, failures included.
+
 ## Results
 
-Every figure below comes from the whole sign-off run (`.ci/run`, which calls `make check`) of commit ee30e82
-in a clean clone with an empty HOME, which ended SIGNOFF OPEN for the macro (only the model and controller
-rows fail, all pending) and SIGNOFF PASS for the drawn slice, in 44.5 minutes on 8 cores, unless the last
-column names another run. The run of commit f9595c2 (41.7 minutes) printed the same figures. Every bench of the macro simulates the drawn read slice extracted (Magic, wiring
-capacitance); every other block is a schematic with estimated wire loads. "Worst" is the worst value over the
-corners that the row names.
-
-| Figure | Limit | Worst | At | Run |
-|---|---|---|---|---|
-| Checkerboard, pattern over inverse and inverse over pattern: wrong bits and flags | 0 and 0 | 0 and 0 | every corner | sign-off run, 33 reads a corner |
-| Checkerboard reads at 300 MHz (stretch) | 0 and 0 | 0 and 0 | tt | sign-off run |
-| Read access, clock to latch output | 1.2 ns at tt | 1.126 ns | tt | sign-off run |
-| Read access, every corner | 2.0 ns | 1.819 ns | ss | sign-off run |
-| Access change with the step halved | under 2% | 0.50% | ff | `signoff sim` of read_path at ff and ss with tstep 5p and 10p, with the first drawn slice extracted |
-| Window: early flags, late reads unflagged, wrong reads unflagged | 0 each | 0 each | every corner | sign-off run |
-| Window: early and late reads in the sweep | at least 3 each | 7 and 5 | every corner | sign-off run |
-| Mismatch escapes, 100 samples at -40 and 125 C | 0 | 0 | ss | sign-off run |
-| Mismatch window slack | at least 0 | 3.31 ns | ss, -40 C | sign-off run |
-| Power-down exit to first correct read | 20 ns | 18.66 ns | ss | sign-off run |
-| Retention errors across power-down | 0 | 0 | ss, inputs low and held high | sign-off run |
-| Power-down leakage, VDD and every pin, inputs low | 0.5 uA | 0.0120 uA | tt, 27 C | sign-off run |
-| Power-down leakage, VDD and every pin, inputs and clock held high | 0.5 uA | 0.0121 uA | tt, 27 C | sign-off run |
-| Power-down leakage (stretch) | 5 uA | 3.38 uA | ff, 125 C | sign-off run |
-| Read energy, WEN low | 4 pJ | 3.09 pJ | tt | sign-off run |
-| Read energy with a write in the cycle | none | 3.99 pJ | tt | sign-off run |
-| Power-down entry: read errors, retention errors | 0 and 0 | 0 and 0 | ss | sign-off run |
-| Power-down entry: PD rising to RDATA and ERR low for good | 1 cycle | 0 cycles (never high) | ss | sign-off run |
-| Power-down entry: highest wordline after PD rises | 100 mV | 2.8 mV | ss | sign-off run |
-| Power-down entry: rail fall by the end of the run | at least 100 mV | 522 mV | ss | sign-off run |
-| Header drop with the clock running | 15 mV | 9.4 mV | ss | sign-off run |
-| PD falling to VDDP settled | 8 ns | 4.50 ns | ss | sign-off run |
-| clock_gen edges out of order | 0 | 0 | every corner | sign-off run |
-| slice_read drawn: DRC errors, LVS | 0, match | 0, match | | sign-off run of the slice configuration |
-| Extracted slice: main flip-flop capture point before its clock edge | 20 to 80 ps | 76.0 ps at sf, 22.6 ps at fs (68.9 ss, 42.2 tt, 26.8 ff) | | sign-off run of the slice configuration |
-| Extracted slice: capture point at the slow and cold crossing | 20 to 80 ps | 91.0 ps (pending) | ss, 1.08 V, -40 C | `signoff sim` of capture, Crossings of rf16x16 |
-| Planted faults caught | every one | 2 of 2 (clock_gen tap, layout short) | | sign-off runs of both configurations |
-
-The read energy rose from 1.73 pJ on the schematic slice (run of commit 139fe58) to 3.09 pJ with the drawn
-slice extracted. The extracted slice takes about 15 fF on its clock pin (the capture bench's pin figure at
-tt) against about 3 fF estimated for the schematic, and drives about 11 fF of local inverted clock (the
-extracted netlist's capacitances on ckb, summed); no breakdown of the energy by net was run.
-
-The whole macro has 4,487 transistors (`make count`), under the 4,500 that keep the whole-macro runs inside
-their time limit.
+The results table of the datasheet lists every figure with the run that made it and whether it comes from
+the schematic, the extracted slice, the model or the logic. RESULTS_SUMMARY
 
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the layout script, the
-picture and the kit's DRC deck), Magic and Netgen (which `signoff` uses for extraction and LVS), Python 3 with
-numpy and pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
-`signoff/pending`.
+picture and the kit's DRC deck), Magic and Netgen (which `signoff` uses for extraction and LVS), Icarus
+Verilog 13 (model and controller benches), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD
+(the controller's flow), Python 3 with numpy and pytest (and matplotlib for the records and the plots), and
+`signoff`, the sign-off command installed on this machine. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` would mean that everything that failed is on the pending list, `signoff/pending`,
+which is empty now.
 
 The main job, the checkerboard written and read on the whole macro at typical:
 
     make typical
 
-The tests, which run the measurement tests, draw the slice and then run the whole sign-off of both
-configurations, the macro (`signoff/rf16x16.toml`) and the drawn slice (`signoff/slice_read.toml`):
+The tests, which run the measurement tests, lint the controller with Verilator, draw the slice and then run
+the whole sign-off of both configurations, the macro (`signoff/rf16x16.toml`) and the drawn slice
+(`signoff/slice_read.toml`):
 
     make check
 
-`make check` fails unless the drawn slice's configuration ends `SIGNOFF PASS` and the macro's ends
-`SIGNOFF PASS` or `SIGNOFF OPEN`.
+`make check` fails unless both configurations end `SIGNOFF PASS`.
 
 Each configuration carries its planted faults as `[[fault]]` entries, patches under `tests/faults/` that
-signoff applies to a copy: a read wordline enable taken from the wrong tap of the clock_gen delay chain,
-caught by the clock_gen ordering row, and a Metal1 wire of the slice layout drawn to the wrong track,
-caught by LVS.
+signoff applies to a copy, each with a first line that says it is a deliberate test bug:
 
-`make bench BENCH=read_path CORNER=ss` runs one bench at one corner while designing.
+| Fault | Caught by |
+|---|---|
+| the read wordline enable taken from the wrong tap of the clock_gen delay chain | row clock_gen_ordering |
+| the read wordline drivers' P width 0.2 um instead of 2.0 um, which moves the model's wordline delay | row access_typical |
+| the controller's write hold compared against the write address instead of the read address | row controller_bench_failures |
+| a Metal1 wire of the slice layout drawn to the wrong track | LVS of the slice configuration |
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make bench BENCH=read_path CORNER=ss` | one bench at one corner while designing |
+| `make model-params` | the model's parameters at tt, copied to `model/rf16x16_params.svh` for the logic benches |
+| `make records` | the model's long records at tt and ss into `doc/records/` |
+| `make pin-timing` | the macro's pin timing at ss and ff into `flow/macro_pins.tcl` (about an hour of CPU) |
+| `make datasheet-plots RUN="..."` | the datasheet's plots from the last sign-off run in `build/signoff/rf16x16` |
+| `make count` | transistors of the macro |

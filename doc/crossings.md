@@ -57,8 +57,11 @@ limit. The first drawn slice missed the capture band at slow and cold (152.3 ps)
 with low supply (82.0 ps), as it did at the ss and sf sign-off corners. The slice as now drawn meets the band
 at every sign-off corner but still misses it at slow and cold, by 11 ps (91.0 ps): the reads there stay
 correct and a read later than the capture point is flagged, so the block works, and only the part of the
-window that counts as early is smaller. That miss is on the pending list (capture_point_crossing). Nothing
-else stopped working.
+window that counts as early is smaller. The window bench at that crossing (`signoff sim` of window at ss with
+temp=-40) met every window row: 7 early reads and 5 late ones, no early flag, no late read unflagged and no
+wrong read unflagged. That case is kept as three rows of the macro's own (window_cold_early_flags,
+window_cold_late_unflagged, window_cold_wrong_unflagged), run in every sign-off. The 20 to 80 ps capture
+budget itself stays missed there by 11 ps. Nothing else stopped working.
 
 The read_path bench at ss, 1.08 V and -40 C did not get past its operating point in 17 minutes of gmin
 stepping, because the latches of sixteen slices hang on leakage alone at that temperature. The bench now

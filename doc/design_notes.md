@@ -204,3 +204,32 @@ measured at ss, 1.08 V and 125 C, but the model's supply and temperature still d
 every stage was scaled to a faster point. The model now starts at the operating point of its parameters,
 and recomputes its timing at every rising edge, so a testbench that sets the supply at time 0 cannot race it.
 The same run then read 1.774 ns (2.5%).
+
+## Controller figures lost in the clock-tree step
+The controller's SDC reads the macro's pin timing from flow/macro_pins.tcl. The stock flow sources the SDC
+inside a procedure, so the array was local to it, and the clock-tree step stopped with "can't read
+macro_pins(ss,clk_pin_ff)". The SDC now sources the figures at global level (flow/run.sh).
+
+## Thin setup slack from ERR
+The first controller gated the load enable of every issue register with the macro's ERR, which arrives half a
+cycle before the edge. Setup slack at the slow corner was 0.09 ns on macro_err to macro_wdata. ERR now gates
+only REN, WEN and the queue, and the address and data registers load without it; the slack rose to 0.18 to
+0.25 ns (flow/run.sh).
+
+## Clock switch left untimed
+OpenSTA inferred no clock gating check on the OR gate that makes macro_clk, and plain data checks on its
+divider input paired the wrong edges (a false -3.32 ns setup and a hold that always passed). Two data checks,
+one on each edge of clk at the gate, moved to the right edges by a multicycle setting through the divider pin,
+now time the rule that the divider may change only while clk holds the gate's output high (worst margin
+0.19 ns at the fast corner).
+
+## Same-row write one edge after its read
+Issuing the write of a same-cycle read and write of one row one edge after the read would overwrite the row
+before the read's ERR is known, and a replay would then return the new word. The write now waits for the
+read's ERR, three macro edges after the read, which the write-hold rule already gives.
+
+## Icarus and the reset test
+Icarus 13 returns 1 from $isunknown of a concatenation of three or more items even when every bit is known,
+so the controller testbench counts unknown bits with a reduction XOR. The first reset test missed a clock
+divider with no reset, because macro_clk is unknown only before the first rising edge; it now samples the
+outputs at release and at the falling edge after it too.

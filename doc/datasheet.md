@@ -1,0 +1,210 @@
+# rf16x16 datasheet
+
+rf16x16 is a 16-word by 16-bit register file hard macro with one write port and one read port, for a
+processor core on IHP SG13G2. It is built from 8T cells with the kit's sg13_lv devices and runs from 1.08 to
+1.32 V and from -40 to 125 C. It reads and writes every cycle at 200 MHz at the slow corner. The read path is
+domino logic, and every read is checked in situ: a shadow latch keeps watching the read data for half a cycle
+after the capture edge, so a read that arrives late raises ERR instead of passing silently. The replay
+controller sits between the core and the macro, holds every word until its ERR is known, and repeats a
+flagged read on a stretched clock, so the core never uses a late word.
+
+| Part | Form | Source |
+|---|---|---|
+| Macro | hand-written SPICE; the read slice drawn with klayout.db | `cells/`, `layout/slice_read.py` |
+| Replay controller | synthesisable SystemVerilog and a stock OpenROAD flow script | `rtl/replay_ctrl.sv`, `flow/` |
+| Model | real-number SystemVerilog with the macro's pins | `model/rf16x16_model.sv` |
+
+## Macro pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | clock; reads and writes are registered at the rising edge, read data is captured at the falling edge |
+| RADDR[3:0], REN | input | read address and enable, set up to CLK rising |
+| WADDR[3:0], WEN | input | write address and enable, set up to CLK rising |
+| WDATA[15:0] | input | write data, set up to CLK rising |
+| PD | input | power-down, active high, always-on domain |
+| RDATA[15:0] | output | read data, valid after CLK falling; 0 in power-down |
+| ERR | output | late-read flag of the read registered two rising edges earlier; 0 in power-down |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Operation
+
+A read registered at rising edge R(n) precharges the bitlines during a self-timed pulse and then raises the
+selected read wordline. A stored 1 discharges its local bitline, the merge NAND pulls the global bitline down
+and the set-dominant latch sets. The main flip-flop samples the latch at the falling edge F(n), and RDATA
+holds the word from F(n) plus the clock-to-output time until the next falling edge. After a cycle with no read
+RDATA is 0.
+
+The wordline stays on and the precharge stays off until R(n+1), and the shadow latch stays transparent while
+CLK is low. A read that settles after F(n) but before the window closes at R(n+1) is captured wrong by the
+main flip-flop and right by the shadow latch. Their XOR, the OR over the 16 bits and the error register make
+ERR, which is valid from F(n+1) to F(n+2) and is sampled at R(n+2). A stored 0 never discharges, so only a 1
+can be late, and a late bit reads as 0. A read that settles more than 100 ps before F(n) never raises ERR,
+and one that settles after the window has closed is lost without a flag.
+
+A write registered at R(n) drives the write wordline from the end of the precharge pulse to F(n). A read and
+a write of the same row registered at one edge return an undefined word, which may mix old and new bits, so
+the controller never issues that pair.
+
+While PD is high the periphery rail is cut off, RDATA and ERR are 0 and the array keeps its data. After PD
+falls the macro ignores its pins at the first and second rising edges while the rail settles, and the first
+access is registered at the third rising edge.
+
+```
+A read of A with a write of row B, then a read of C (inputs change at the falling edges)
+                    R0      F0      R1      F1      R2      F2      R3      F3      R4
+CLK         ________/‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾‾\___
+RADDR, REN  X A, 1 =========X C, 1 =========X -, 0 =============================================
+WADDR, WEN  X B, 1 =========X -, 0 =============================================================
+WDATA       X word for B ===X  =================================================================
+RDATA       ====================X word A =======X word C =======X 0 ============================
+ERR         ====================================X A's flag =====X C's flag =====X 0 ============
+
+Power-down exit
+PD          ‾‾‾‾‾‾‾‾‾‾\_____________________________________________
+CLK         ____/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___
+                        1st     2nd     3rd: first access registered
+RDATA, ERR  0 until the first read after the wake is captured
+```
+
+## Macro pin timing
+
+Measured by bench pin_timing (`make pin-timing`) on transistors at ss and ff. Setup and hold are found by
+bisection of the data edge against CLK rising at the pins, worst over the pin types; the output times come
+from the replay bench's run at that corner.
+
+PIN_TIMING_TABLE
+
+## Replay controller
+
+`replay_ctrl` runs on the core clock and drives every macro pin, including CLK. Requests enter a two-entry
+queue in order. Each read's word is registered one rising edge after its capture and passed on one edge later,
+once its ERR is known, so the core's read latency is fixed and a late word is never delivered. When ERR is
+high for a read it issued, the controller stops issuing, switches the macro clock through a glitch-free OR to
+CLK OR CLK/2 (7.5 ns high and 2.5 ns low at 200 MHz) and repeats the flagged read and every read issued after
+it, one at a time and in order, each with its own ERR checked. A replay captures 2.5 ns after the point where
+the first attempt's window closed. It then switches back and resumes.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n | input | core clock; asynchronous reset, asserted low |
+| read_valid, read_address[3:0] | input | read request |
+| write_valid, write_address[3:0], write_data[15:0] | input | write request |
+| ready | output | requests present at a rising edge with ready high are accepted at that edge; otherwise the core keeps presenting them |
+| read_data[15:0], read_data_valid | output | one single-cycle pulse per accepted read, in acceptance order |
+| power_down_request | input | level; PD is raised once nothing is in flight, and dropped when the request falls |
+| power_down | output | the macro's PD as driven |
+| replays[15:0] | output | saturating count of flags acted on |
+| macro_clk, macro_raddr[3:0], macro_ren, macro_waddr[3:0], macro_wen, macro_wdata[15:0], macro_pd | output | to the macro's CLK, RADDR, REN, WADDR, WEN, WDATA and PD |
+| macro_rdata[15:0], macro_err | input | from the macro's RDATA and ERR |
+
+Rules that the core can rely on:
+
+- Requests take effect in the order they were accepted, and at one edge the read comes before the write. A
+  same-cycle read and write of one row return the old word and then write it.
+- A write whose row has a read still awaiting its ERR is held until that ERR is known, and every later request
+  waits behind it, so a replay never returns a word written after the read.
+- A read accepted at rising edge k is registered by the macro at k+2, and its word comes out with
+  read_data_valid high after edge k+4. With no flag, one read and one write are accepted every clock.
+- ERR is used only at the edge where an issued read's ERR is due, so power-up states and stray pulses are
+  ignored.
+- PD is raised only at a rising edge that registers no write and has no read in flight. After the request
+  falls, the first access is registered at the third rising edge after PD fell.
+
+```
+A flagged read of A with B and C behind it, as the controller drives the macro at 200 MHz
+core clk   /‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+macro CLK  /‾\_/‾\_/‾\_/‾\_/‾‾‾‾‾\_/‾‾‾‾‾\_/‾‾‾‾‾\_/‾‾‾‾‾\_/‾‾‾‾‾\_/‾‾‾
+edge       k   +1  +2  +3  +4  +5  +6  +7  +8  +9  +10 +11 +12 +13 +14
+registers          A   B   C       -       A again         -
+ERR        ______________‾‾‾‾‾‾‾‾______________________________________
+delivered                                                      A
+```
+
+A is accepted at edge k and registered by the macro at k+2. Its ERR is sampled high at k+4, where C, the
+last read behind it, has just been registered. The macro clock stretches from that edge on, A is registered
+again at k+8, captured 7.5 ns later, and delivered at k+13 once its own ERR has been sampled low. B and C
+follow one at a time (registered at k+16 and k+24, delivered at k+21 and k+29), and the clock then switches
+back. A flag with two reads behind it therefore costs about 25 core cycles.
+
+Implemented through the kit's stock OpenROAD flow (`flow/run.sh`), the controller synthesises to 540 cells
+(162 flip-flops, no latch). The macro-side ports are timed against the generated macro clock with the pin
+timing above, ss figures at the slow Liberty corner and ff at the fast one.
+
+## Model
+
+`model/rf16x16_model.sv` has the macro's pins and its cycle behaviour. Its read access time, clock pin to
+set-dominant latch, is the sum of the read path's stages, each scaled with supply and temperature:
+
+    t_access = s(V, T) * (t_pulse + t_wordline + t_merge) + C_lbl * (V / 2) / (I_read * d(V, T))
+
+    d(V, T) = (T / T0)^-m * ((V - Vt - c (T - T0)) / (V0 - Vt))^alpha      drive current against the reference
+    s(V, T) = (V / V0) / d(V, T)                                          a gate delay goes as C V / I
+
+The bitline term is the local bitline's charge down to the merge gate's trip point, half the supply, over the
+selected cell's read current less the keeper's. The main flip-flop captures what has settled by its capture
+point, the shadow latch takes what settles before the window closes, and ERR and RDATA follow with the
+slice clock's delay.
+
+The parameters are measured on the blocks by the model bench (`benches/model.py`) at the corner it runs at,
+through the same netlists the sign-off simulates: the wordline deck (clock_gen and read_decoder with the
+macro's loads) gives t_pulse, t_wordline and the slice clock delays; the bitline deck gives C_lbl (the
+bitline's admittance at full and three-quarter swing) and I_read (the mean at full and half swing); the merge
+deck on the extracted slice gives t_merge and the flip-flop's clock-to-output; a sweep of the logic devices'
+drive current over supply (0.8 to 1.4 V) and temperature (-40 to 125 C) gives alpha, Vt, c and m. The capture
+point (42.2 ps) and the shadow latch's closing point (24.7 ps after the slice clock rises) are the capture
+bench's figures at tt. The same run simulates the read path with the extracted slice and compares.
+
+| Parameter | tt (1.2 V, 27 C) | ss (1.08 V, 125 C) |
+|---|---|---|
+| t_pulse, CLK pin to wordline enable | 0.577 ns | 0.921 ns |
+| t_wordline, wordline enable to wordline | 0.146 ns | 0.233 ns |
+| C_lbl, local bitline | 11.16 fF | 11.25 fF |
+| I_read, read current less the keeper's | 75.5 uA | 40.2 uA |
+| bitline stage, C_lbl (V/2) / I_read | 0.089 ns | 0.151 ns |
+| t_merge, bitline at half swing to latch | 0.329 ns | 0.469 ns |
+| alpha, Vt of the drive law | 1.52, 0.548 V | 1.48, 0.538 V |
+| Model access time | 1.140 ns | 1.774 ns |
+| Read path on transistors, drawn slice extracted | 1.126 ns | 1.819 ns |
+| Model error (row model_agreement at tt, limit 15%) | 1.2% | 2.5% |
+
+The tt column is the model bench of `make model-params`, whose parameters are committed in
+`model/rf16x16_params.svh` for the logic benches; the ss column is its run at ss for the records
+(`make records`). The sign-off run repeats the tt column. The stage delays moved under 0.4% with the decks'
+steps halved.
+
+The supply and temperature law was checked away from its reference point against the read path with tt
+devices at 1.08 V (`signoff sim` of read_path at tt with vdd=1.08 and temp=-40 or 125): the transistors read
+1.455 ns at -40 C and 1.429 ns at 125 C, the model with the tt parameters 1.529 and 1.366 ns (5.1% and 4.4%).
+The law makes the temperature a little too strong at low supply.
+
+The model carries the records that transistors can't: flags and throughput with replay against the clock
+period and against a supply droop, around the controller (`make records`, doc/records). With the 20 MHz
+droop of the record, reads go late once the supply dips by 0.40 V at tt (0.25 V at ss); the controller then
+replays at most one flag in four reads and the delivered rate drops from 200 to 27 reads per microsecond,
+because every replay runs at half rate. At the deepest droops some reads settle after the window has closed
+and are delivered wrong (wrong words column), which marks the edge of what in-situ detection can cover.
+
+![Flags and delivered reads on the model](records/records.png)
+
+## Results
+
+RESULTS_TABLE
+
+## Layout
+
+The drawn read slice is 3.81 um wide and 46.505 um tall (177.18 um2); sixteen abut under the array. The
+macro as a whole is not drawn.
+
+![slice_read](slice_read.png)
+
+## Plots
+
+The plots below are drawn by `doc/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run named in
+each title.
+
+![Read access against supply: the transistor read path at the five corners and the model with tt devices](access.png)
+
+![Window sweep: latch settle time against the capture edge, flagged or not, at every corner](window.png)
+
+![Mismatch: window close less latch settle over the 100 samples at each temperature](mismatch.png)
