@@ -6,7 +6,7 @@ SLICE_CONFIG := signoff/slice_read.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff typical bench count ic layout pictures clean model-params records datasheet-plots pin-timing lint
+.PHONY: all check test signoff typical bench count ic layout pictures clean model-params records datasheet pin-timing lint
 
 all: check
 
@@ -66,9 +66,10 @@ records:
 pin-timing:
 	$(PYTHON) benches/pin_timing.py
 
-# datasheet plots from the last sign-off run of the macro: make datasheet-plots RUN="commit abc1234"
-datasheet-plots:
+# the datasheet's plots and results table from the last sign-off run: make datasheet RUN="commit abc1234"
+datasheet:
 	$(PYTHON) doc/datasheet_plots.py build/signoff/rf16x16 "$(RUN)"
+	$(PYTHON) doc/results_table.py "$(RUN)"
 
 count:
 	$(PYTHON) -m rfmeasure.netlist cells rf16x16 bitslice slice_read

@@ -166,11 +166,11 @@ def corner_figures(corner, out, runs, step, journal):
 
     check_step(corner, folder, main, wake, f"{float(step[:-1]) / 2:g}p", journal)
 
-    figures = {"outputs": outputs, "setup": {}, "hold": {}, "bracket": {}}
+    figures = {"outputs": outputs, "setup": {}, "hold": {}}
     for bisection in main + [wake]:
-        test = bisection.test
-        figures[test.kind][test.name] = bisection.passed
-        figures["bracket"][test.name] = bisection.failed
+        figures[bisection.test.kind][bisection.test.name] = bisection.passed
+        journal.append(f"{corner} {bisection.test.name}: registered right at {bisection.passed * 1e12:.1f} ps, "
+                       f"not at {bisection.failed * 1e12:.1f} ps")
     return figures
 
 
@@ -217,7 +217,7 @@ def main(argv=None):
     parser.add_argument("waves", nargs="?")
     parser.add_argument("--corners", default="ss,ff")
     parser.add_argument("--runs", type=int, default=12, help="runs of each bisection, its two ends included")
-    parser.add_argument("--step", default="20p", help="largest time step of the bisection runs, in ps")
+    parser.add_argument("--step", default="20p", help="largest time step of the bisection runs; the step check halves it")
     parser.add_argument("--out", default="build/pin_timing")
     parser.add_argument("--tcl", default="flow/macro_pins.tcl")
     args = parser.parse_args(argv)

@@ -157,5 +157,5 @@ Other targets:
 | `make model-params` | the model's parameters at tt, copied to `model/rf16x16_params.svh` for the logic benches |
 | `make records` | the model's long records at tt and ss into `doc/records/` |
 | `make pin-timing` | the macro's pin timing at ss and ff into `flow/macro_pins.tcl` (about an hour of CPU) |
-| `make datasheet-plots RUN="..."` | the datasheet's plots from the last sign-off run in `build/signoff/rf16x16` |
+| `make datasheet RUN="..."` | the datasheet's plots and results table from the last sign-off run in `build/signoff` |
 | `make count` | transistors of the macro |
