@@ -44,7 +44,9 @@ def rows(config):
     while path:
         data = tomllib.loads(path.read_text())
         for spec in data.get("spec", []):
-            found[spec["name"]] = (spec.get("about", ""), spec["figure"].split(".")[0])
+            limit = " and ".join(f"{key} {spec[key]}" for key in ("min", "max") if key in spec)
+            found[spec["name"]] = (spec.get("about", ""), spec["figure"].split(".")[0], limit,
+                                   spec.get("unit", ""), ", ".join(spec.get("corners", [])) or "every corner")
         include = data.get("include")
         path = ROOT / include if include else None
     return found
@@ -66,12 +68,21 @@ def table(run):
         if not spec or not spec.get("items"):
             sys.exit(f"results table: {name} has no spec items")
         for item in spec["items"]:
-            about, bench = described.get(item["name"], ("", ""))
+            about, bench = described.get(item["name"], ("", ""))[:2]
             if bench and bench not in SOURCE and not bench.startswith(name):
                 sys.exit(f"results table: no source for bench {bench}")
             source = SOURCE.get(bench, "layout")
             text = re.sub(r"\s+", " ", item["text"]).replace("|", "/")
             lines.append(f"| {item['name']} | {about} | {text} | {source} | {item['status']} |")
+        listed = {item["name"] for item in spec["items"]}
+        for key, figure in spec.get("figures", {}).items():
+            row = key.split(".", 1)[1]
+            if row in listed or row not in described:
+                continue
+            about, bench, limit, unit, corners = described[row]
+            value = figure.get("value") if isinstance(figure, dict) else figure
+            lines.append(f"| {row} | {about} | {value:g} {unit} ({limit}) at {corners} | {SOURCE.get(bench, 'layout')} "
+                         f"| stretch, printed |")
         for check, result in data.get("checks", {}).items():
             if check != "spec":
                 lines.append(f"| {name}: {check} | check group of the sign-off | | | {result.get('status', 'none')} |")

@@ -233,3 +233,18 @@ Icarus 13 returns 1 from $isunknown of a concatenation of three or more items ev
 so the controller testbench counts unknown bits with a reduction XOR. The first reset test missed a clock
 divider with no reset, because macro_clk is unknown only before the first rising edge; it now samples the
 outputs at release and at the falling edge after it too.
+
+## Replay run counted its edges from the wrong one
+The replay bench's post script first counted reads from the third rising edge, as the checkerboard does, and
+found no falling edge after edge 7. Here PD falls before the first edge, so the first read is at edge 2; the
+post now starts there (`--first 2`).
+
+## Pin timing judged at the registers' metastable point
+The first bisection of the setup and hold at the pins judged a data edge only by whether the block did its
+job in that cycle. The boundary was then the input register's metastable point, which moved by several
+picoseconds with the step (REN rising setup passed at 26.4 ps with a 20 ps step and failed at 29.1 ps with
+10 ps). A data edge now also has to leave each register that moves settling at most 10% later than in a
+clean run, and each register that holds disturbed by under 10% of the supply; the brackets widened by 2%
+or 2 ps then gave the same verdict at a 10 ps step. A later run still failed that check on REN rising hold,
+because consecutive tests on one pin were coupled: after a failing test the next one started from the wrong
+value. A quiet edge now comes before every test, which lengthened the main run from 9 to 13 cycles.
