@@ -148,9 +148,8 @@ def main():
     bitline_ff, read_current = need(line, ["bitline_ff", "read_current_ua"], "bitline")
     bitline_ns = bitline_ff * 1e-15 * (vdd / 2) / (read_current * 1e-6) * 1e9
 
-    # merge, latch and flip-flop output, with the bitline falling at the rate the bitline stage gives
-    merge = run_deck("merge", deck_text(BLOCK_DECKS / "merge.sp", env,
-                                        params={"tfall": f"{2 * bitline_ns:.4f}n"}), folder)
+    # merge, latch and flip-flop output, the bitline discharged by its own cells
+    merge = run_deck("merge", deck_text(BLOCK_DECKS / "merge.sp", env), folder)
     merge_ns, clock_to_output = need(merge, ["merge_ns", "clock_to_output_ns"], "merge")
 
     # supply and temperature law
