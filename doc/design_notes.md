@@ -248,3 +248,13 @@ clean run, and each register that holds disturbed by under 10% of the supply; th
 or 2 ps then gave the same verdict at a 10 ps step. A later run still failed that check on REN rising hold,
 because consecutive tests on one pin were coupled: after a failing test the next one started from the wrong
 value. A quiet edge now comes before every test, which lengthened the main run from 9 to 13 cycles.
+
+## Merge delay measured on an ideal bitline ramp
+A read of the change before landing found that the model bench's merge deck drove the local bitline from a
+voltage source, a straight ramp at twice the bitline stage's time, so the merge gate saw neither the cells'
+load nor the real shape of a discharge. The deck now discharges the bitline through its eight cells, the
+selected one read by a wordline driver of the decoder's size with a row's read gates and wire, and the other
+bitline keeps its own eight unselected cells. The merge delay at tt fell from 0.329 to 0.265 ns, and the
+model's error against the extracted read path rose from 1.2% to 4.5%, still under the 5% aimed for
+(`signoff sim` of bench model at tt). The model now reads a little fast, because the bitline stage counts
+from the wordline's half swing while the cell only conducts well later in the edge.
