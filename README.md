@@ -118,7 +118,7 @@ The results table of the datasheet lists every figure with the run that made it 
 the schematic, the extracted slice, the model or the logic. The sign-off run of commit 05c9796 (`.ci/run` in
 a clean clone with an empty HOME) ended `SIGNOFF PASS` for the macro and for the drawn slice, with every row
 met and the four planted faults caught, in 28:25.60 on 8 cores (11,814 s of CPU). Among its figures: read
-access 1.126 ns at tt and 1.819 ns at ss, the model within 4.47104 % of the extracted read path at tt, read
+access 1.126 ns at tt and 1.819 ns at ss, the model within 4.47% of the extracted read path at tt, read
 energy 3.09 pJ, wake 18.66 ns at ss, power-down leakage 0.012 uA, mismatch slack at least 3.31 ns, and the
 controller routed with no violation and 0.115 ns of setup slack as its least slack at the slow corner.
 
