@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/rf16x16.toml
 SLICE_CONFIG := signoff/slice_read.toml
+COLUMN_CONFIG := signoff/bitslice.toml
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -11,22 +12,26 @@ PYTHON ?= python3
 all: check
 
 # the main job: the checkerboard written and read on the whole macro at typical
-typical:
+typical: layout
 	signoff sim $(CONFIG) checkerboard --corner tt
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# the drawn read slice, built into build/layout
+# the drawn read slice and the column built on it (bitcell and write driver first), into build/layout
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/slice_read.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/bitcell.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/write_driver.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/bitslice.py
 
-# the committed picture of the drawn slice, from the GDS that make layout writes
+# the committed pictures of the drawn slice and column, from the GDS that make layout writes
 pictures: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/slice_read_png.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/bitslice_png.py
 
-# the test command of the project: measurement tests, the controller's lint, the drawn slice, then the whole sign-off
+# the test command of the project: measurement tests, the controller's lint, the drawn blocks, then the whole sign-off
 check: test lint signoff
 
 test:
@@ -35,15 +40,16 @@ test:
 lint:
 	verilator --lint-only -Wall rtl/replay_ctrl.sv
 
-# Both configurations run at once, the drawn slice on one core beside the macro's runs, and both must
-# pass outright.
+# The three configurations run at once, the drawn slice and the drawn column on one core each beside the
+# macro's runs, and all three must pass outright.
 signoff: layout
 	@mkdir -p build; status=0; \
 	signoff run $(SLICE_CONFIG) -j 1 > build/signoff_slice_read.log 2>&1 & slice=$$!; \
+	signoff run $(COLUMN_CONFIG) -j 1 > build/signoff_bitslice.log 2>&1 & column=$$!; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff_rf16x16.log; test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	wait $$slice || status=$$?; \
-	echo "== slice_read"; cat build/signoff_slice_read.log; \
-	tail -n 1 build/signoff_slice_read.log | grep -qE "^SIGNOFF PASS( |$$)" || { echo "slice_read is not SIGNOFF PASS"; status=1; }; \
+	wait $$slice || status=1; wait $$column || status=1; \
+	for name in slice_read bitslice; do echo "== $$name"; cat build/signoff_$$name.log; \
+		tail -n 1 build/signoff_$$name.log | grep -qE "^SIGNOFF PASS( |$$)" || { echo "$$name is not SIGNOFF PASS"; status=1; }; done; \
 	tail -n 1 build/signoff_rf16x16.log | grep -qE "^SIGNOFF PASS( |$$)" || { echo "rf16x16 is not SIGNOFF PASS"; status=1; }; \
 	echo "Open rows (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; exit $$status
 

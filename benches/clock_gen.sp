@@ -33,14 +33,18 @@ cclkrpins clk_r vss 8f
 cclkr clk_r vss 8f
 
 * read decoder replica on the toggling address bit
-* Predecode nand2 and inverter, row nand3 with rwl_en tied high, wordline driver.
-* The loads are estimates (four nand3 inputs and wire on pre, 16 read gates and wire on rwl_rep).
-xrp1 qra0 vddp pre_b vddp vss nand2 wn=0.5u wp=0.6u
-xrp2 pre_b pre vddp vss inv wn=0.6u wp=1.2u
+* Address buffers from the slave node, predecode nand2 and inverter, row nand3 with rwl_en tied high,
+* wordline driver, all at the read decoder's sizes. The loads are estimates (a second nand input on the
+* buffer, four row gates and wire on pre, 16 read gates of 0.6u and wire on rwl_rep).
+xrb1 qra0b abuf_b vddp vss inv wn=0.4u wp=0.8u
+xrb2 abuf_b abuf vddp vss inv wn=0.6u wp=1.2u
+cabuf abuf vss 4f
+xrp1 abuf vddp pre_b vddp vss nand2 wn=0.5u wp=0.6u
+xrp2 pre_b pre vddp vss inv wn=0.9u wp=1.2u
 cpre pre vss 12f
-xrp3 pre vddp vddp row_b vddp vss nand3 wn=0.6u wp=0.5u
-xrp4 row_b rwl_rep vddp vss inv wn=1.0u wp=2.0u
-crwlrep rwl_rep vss 20f
+xrp3 pre vddp vddp row_b vddp vss nand3 wn=1.2u wp=0.5u
+xrp4 row_b rwl_rep vddp vss inv wn=0.75u wp=3.0u
+crwlrep rwl_rep vss 30f
 
 * clk_w load: 20 dffr clock pins (two real, 18 as 2.0 fF) and 12 fF of wire
 xwa0 qwa0b clk_w vss qwa0 qwa0b vddp vss dffr
@@ -78,15 +82,16 @@ xsl3 sdl_rst vss rstload
 csdlpins sdl_rst vss 10f
 csdl sdl_rst vss 16f
 
-* rwl_en and wwl_en loads: 16 decoder nand3 inputs each (4 real, 12 as 2.3 fF) and 12 fF of wire
-.subckt decload g vddp vss
-xn0 g vddp vddp y vddp vss nand3 wn=0.6u wp=0.5u
+* rwl_en and wwl_en loads: 16 row nand3 inputs each (4 real, 12 as 2.3 fF on the write side and 3.5 fF
+* on the wider read side) and 12 fF of wire
+.subckt decload g vddp vss wn=0.6u
+xn0 g vddp vddp y vddp vss nand3 wn={wn} wp=0.5u
 .ends decload
-xrl0 rwl_en vddp vss decload
-xrl1 rwl_en vddp vss decload
-xrl2 rwl_en vddp vss decload
-xrl3 rwl_en vddp vss decload
-crwlpins rwl_en vss 27f
+xrl0 rwl_en vddp vss decload wn=1.2u
+xrl1 rwl_en vddp vss decload wn=1.2u
+xrl2 rwl_en vddp vss decload wn=1.2u
+xrl3 rwl_en vddp vss decload wn=1.2u
+crwlpins rwl_en vss 42f
 crwl rwl_en vss 12f
 xwl0 wwl_en vddp vss decload
 xwl1 wwl_en vddp vss decload

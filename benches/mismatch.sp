@@ -6,8 +6,11 @@
 vdd vdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period})
 * row 0 at the first edge, row 8 at the second, then no read
-vsel0 sel0src 0 pwl(0 {vdd} {t0+0.5*period} {vdd} {t0+0.5*period+tr} 0)
-vsel8 sel8src 0 pwl(0 0 {t0+0.5*period} 0 {t0+0.5*period+tr} {vdd} {t0+1.5*period} {vdd} {t0+1.5*period+tr} 0)
+* Each select changes 300 ps after its edge, inside the wordline enable's low pulse, as the read
+* decoder's does. Both start low, so the local bitlines start precharged.
+.param sel=300p
+vsel0 sel0src 0 pwl(0 0 {t0+sel} 0 {t0+sel+tr} {vdd} {t0+period+sel} {vdd} {t0+period+sel+tr} 0)
+vsel8 sel8src 0 pwl(0 0 {t0+period+sel} 0 {t0+period+sel+tr} {vdd} {t0+2*period+sel} {vdd} {t0+2*period+sel+tr} 0)
 .include inc/read_slice.inc
 .include inc/column_ic.inc
 
@@ -15,10 +18,10 @@ vsel8 sel8src 0 pwl(0 0 {t0+0.5*period} 0 {t0+0.5*period+tr} {vdd} {t0+1.5*perio
 * Without gmin stepping the operating point goes straight to source stepping. At -40 C both gmin
 * methods failed first in most samples and cost about 6 s a run; the solution was the same to 1 mV
 * at every node (samples 1 at -40 and 125 C, outside the sign-off run).
-.save v(clk) v(clk_s) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
+.save v(clk) v(clk_s) v(sdl_rst) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
 .param tstep=20p
-* The slack moved by 8 ps (0.25%) with the step halved to 10p, three samples at each temperature, outside
-* the sign-off run; the 20p step saves a third of each run.
+* The slack moved by 7 ps (0.2%) with the step halved to 10p, two samples at each temperature with the
+* periphery behind the header, outside the sign-off run. The 20p step saves a third of each run.
 .tran {tstep} {t0+3*period+0.3n}
 
 .control
@@ -28,6 +31,6 @@ set wr_singlescale
 set wr_vecnames
 let sdl = v(xcol.xrd.sdl)
 let q = v(xcol.xrd.q)
-wrdata waves.txt v(clk) v(clk_s) sdl q v(flag) v(vdd)
+wrdata waves.txt v(clk) v(clk_s) v(sdl_rst) sdl q v(flag) v(vdd)
 .endc
 .end

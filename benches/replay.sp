@@ -77,10 +77,10 @@ vpat pattern 0 {pattern}
 .save v(clk) v(pd) v(err) v(vdd) v(pattern) i(vclkpin) v(xdut.clk_s)
 + v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-+ v(xdut.xb0.xrd.sdl) v(xdut.xb1.xrd.sdl) v(xdut.xb2.xrd.sdl) v(xdut.xb3.xrd.sdl)
-+ v(xdut.xb4.xrd.sdl) v(xdut.xb5.xrd.sdl) v(xdut.xb6.xrd.sdl) v(xdut.xb7.xrd.sdl)
-+ v(xdut.xb8.xrd.sdl) v(xdut.xb9.xrd.sdl) v(xdut.xb10.xrd.sdl) v(xdut.xb11.xrd.sdl)
-+ v(xdut.xb12.xrd.sdl) v(xdut.xb13.xrd.sdl) v(xdut.xb14.xrd.sdl) v(xdut.xb15.xrd.sdl)
++ v(xdut.xb0.xrd_sdl) v(xdut.xb1.xrd_sdl) v(xdut.xb2.xrd_sdl) v(xdut.xb3.xrd_sdl)
++ v(xdut.xb4.xrd_sdl) v(xdut.xb5.xrd_sdl) v(xdut.xb6.xrd_sdl) v(xdut.xb7.xrd_sdl)
++ v(xdut.xb8.xrd_sdl) v(xdut.xb9.xrd_sdl) v(xdut.xb10.xrd_sdl) v(xdut.xb11.xrd_sdl)
++ v(xdut.xb12.xrd_sdl) v(xdut.xb13.xrd_sdl) v(xdut.xb14.xrd_sdl) v(xdut.xb15.xrd_sdl)
 * starts from the stored array with every other node at 0, as the checkerboard does
 .tran {tstep} {r7+0.4n} uic
 

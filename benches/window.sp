@@ -1,119 +1,200 @@
-* window: stepped clock period on one full bitslice read path, so that reads of a stored 1 land before, around and after the capture edge
+* window: reads of a stored 1 placed against the capture edge and against the shadow latch's close on one full bitslice read path
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cells/bitslice.sp
 
-* periods of the 16 cycles: two settling cycles, ten stepped, four to carry the last flags
-.param t0=1n tr=60p
-.param p0=5n
-.param p1=5n
-.param p2=5n
-.param p3=5n
-.param p4=5n
-.param p5=5n
-.param p6=5n
-.param p7=5n
-.param p8=5n
-.param p9=5n
-.param p10=5n
-.param p11=5n
-.param p12=5n
-.param p13=5n
-.param p14=5n
-.param p15=5n
-.param r0={t0}
-.param r1={r0+p0}
-.param r2={r1+p1}
-.param r3={r2+p2}
-.param r4={r3+p3}
-.param r5={r4+p4}
-.param r6={r5+p5}
-.param r7={r6+p6}
-.param r8={r7+p7}
-.param r9={r8+p8}
-.param r10={r9+p9}
-.param r11={r10+p10}
-.param r12={r11+p11}
-.param r13={r12+p12}
-.param r14={r13+p13}
-.param r15={r14+p14}
-.param r16={r15+p15}
+* Every clock phase outlasts clock_gen's self-timed precharge and latch reset, and a read is made late
+* by its row select instead: the select falls after the rising edge and comes back at a set time, so the
+* wordline starts late while the precharge and latch reset stay whole. Short clock phases alone can't
+* reach the close, because the delay chain must also recover in the low phase.
 
+* calibration clock, two reads at 200 MHz, the second with its select 1.4 ns after the edge
+.param t0=0.5n tr=60p half=2.5n dcal=1.4n sel=300p
 vdd vdd 0 {vdd}
-vclk clksrc 0 pwl(0 0
-+ {r0} 0 {r0+tr} {vdd} {r0+p0/2} {vdd} {r0+p0/2+tr} 0
-+ {r1} 0 {r1+tr} {vdd} {r1+p1/2} {vdd} {r1+p1/2+tr} 0
-+ {r2} 0 {r2+tr} {vdd} {r2+p2/2} {vdd} {r2+p2/2+tr} 0
-+ {r3} 0 {r3+tr} {vdd} {r3+p3/2} {vdd} {r3+p3/2+tr} 0
-+ {r4} 0 {r4+tr} {vdd} {r4+p4/2} {vdd} {r4+p4/2+tr} 0
-+ {r5} 0 {r5+tr} {vdd} {r5+p5/2} {vdd} {r5+p5/2+tr} 0
-+ {r6} 0 {r6+tr} {vdd} {r6+p6/2} {vdd} {r6+p6/2+tr} 0
-+ {r7} 0 {r7+tr} {vdd} {r7+p7/2} {vdd} {r7+p7/2+tr} 0
-+ {r8} 0 {r8+tr} {vdd} {r8+p8/2} {vdd} {r8+p8/2+tr} 0
-+ {r9} 0 {r9+tr} {vdd} {r9+p9/2} {vdd} {r9+p9/2+tr} 0
-+ {r10} 0 {r10+tr} {vdd} {r10+p10/2} {vdd} {r10+p10/2+tr} 0
-+ {r11} 0 {r11+tr} {vdd} {r11+p11/2} {vdd} {r11+p11/2+tr} 0
-+ {r12} 0 {r12+tr} {vdd} {r12+p12/2} {vdd} {r12+p12/2+tr} 0
-+ {r13} 0 {r13+tr} {vdd} {r13+p13/2} {vdd} {r13+p13/2+tr} 0
-+ {r14} 0 {r14+tr} {vdd} {r14+p14/2} {vdd} {r14+p14/2+tr} 0
-+ {r15} 0 {r15+tr} {vdd} {r15+p15/2} {vdd} {r15+p15/2+tr} 0)
-* row 0 read in every cycle
-vsel0 sel0src 0 {vdd}
+vclk clksrc 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+half} {vdd} {t0+half+tr} 0
++ {t0+2*half} 0 {t0+2*half+tr} {vdd} {t0+3*half} {vdd} {t0+3*half+tr} 0)
+* The select starts low, so the local bitlines start precharged and the first read begins at its
+* own edge. A select arrives 300 ps after its edge, inside the wordline enable's low pulse.
+vsel0 sel0src 0 pwl(0 0 {t0+sel} 0 {t0+sel+tr} {vdd}
++ {t0+2*half+sel} {vdd} {t0+2*half+sel+tr} 0 {t0+2*half+dcal} 0 {t0+2*half+dcal+tr} {vdd})
 vsel8 sel8src 0 0
 .include inc/read_slice.inc
 .include inc/column_ic.inc
 
 .options method=gear reltol=1e-4
-.save v(clk) v(clk_s) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
+.save v(clk) v(clk_s) v(rwl_en) v(sdl_rst) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
 
 .control
 set num_threads=1
-* three cycles at 5 ns are enough to time the read
-tran 10p 16n
-* settle time from the slice clock's rise, and that clock's duty distortion, at 5 ns
+set numdgt=10
+* Every figure moved by 1.4 ps or less with the step halved, at tt and ss, outside the sign-off run.
+set tstep = 10e-12
+set t0 = 0.5e-9
+set tr = 60e-12
+set sel = 300e-12
+set latch = xcol.xrd.sdl
+
+* calibration, all times from the source's edges (0.5 and 5.5 ns)
+tran $tstep 8.5e-9
 let vh = v(vdd)[0]/2
-meas tran settle trig v(clk_s) val=vh td=5n rise=1 targ v(xcol.xrd.sdl) val=vh td=5n rise=1
-meas tran high trig v(clk_s) val=vh td=5n rise=1 targ v(clk_s) val=vh td=5n fall=1
-let base = settle - (high - 2.5e-9)
+meas tran cal_settle when v($latch)=vh rise=1 from=0.5e-9
+meas tran cal_fall when v(clk_s)=vh fall=1 from=0.5e-9
+meas tran cal_enable when v(rwl_en)=vh rise=1 from=0.5e-9
+meas tran cal_rise when v(clk_s)=vh rise=1 from=5.5e-9
+meas tran cal_late when v($latch)=vh rise=1 from=5.5e-9
+let x = v(vdd)[0]
+set vs = "$&x"
+let x = v(vdd)[0]/2
+set vh = "$&x"
+* settle of a read at full speed (the first read and later ones agree within 1 ps)
+let x = cal_settle - 0.5e-9
+set natural = "$&x"
+let x = cal_fall - 3e-9
+set dfall = "$&x"
+let x = cal_rise - 5.5e-9
+set drise = "$&x"
+* select to latch, with the select after the wordline enable
+let x = cal_late - 5.5e-9 - 1.4e-9
+set tsel = "$&x"
+* both phases of the late cycles, 400 ps longer than the wordline enable's return
+let x = cal_enable - 0.5e-9 + 400e-12
+set hs = "$&x"
 
-* early by 400, 300, 200 and 150 ps, inside the 100 ps band, then later and later in the window
-let stop = 31e-9
-let per = 2*(base + 0.40e-9)
-alterparam p2 = $&per
-let stop = stop + per
-let per = 2*(base + 0.30e-9)
-alterparam p3 = $&per
-let stop = stop + per
-let per = 2*(base + 0.20e-9)
-alterparam p4 = $&per
-let stop = stop + per
-let per = 2*(base + 0.15e-9)
-alterparam p5 = $&per
-let stop = stop + per
-let per = 2*(base + 0.05e-9)
-alterparam p6 = $&per
-let stop = stop + per
-let per = 2*(base - 0.05e-9)
-alterparam p7 = $&per
-let stop = stop + per
-let per = 1.8*base
-alterparam p8 = $&per
-let stop = stop + per
-let per = 1.6*base
-alterparam p9 = $&per
-let stop = stop + per
-let per = 1.4*base
-alterparam p10 = $&per
-let stop = stop + per
-let per = 1.2*base
-alterparam p11 = $&per
-let stop = stop + per
-reset
-tran 10p $&stop
+* Six bisection runs find the shadow latch's close on the read of cycle 0 by its select, within 64 ps
+* of the slice clock's rise, judged by the flag a setup before the second rising edge after it.
+* Cycle 0 of the sweep repeats these runs up to that read's flag.
+let x = 2*$hs + $drise - $tsel
+let lo = x - 64e-12
+let hi = x + 64e-12
+set lo = "$&lo"
+set hi = "$&hi"
+set hold = 1
+set dhold = 0
+set lost = 0
+set pass = 0
+while $pass lt 7
+  if $pass lt 6
+    let n = 2
+    let high = vector(n)*0 + $hs
+    let low = vector(n)*0 + $hs
+    let delay = vector(n)*0 - 1
+    let delay[0] = ($lo + $hi)/2
+  else
+    let n = 12
+    let high = vector(n)*0 + $hs
+    let low = vector(n)*0 + $hs
+    let delay = vector(n)*0
+    * the latest read, 12 ps before the close
+    let delay[0] = $dhold - 12e-12
+    * early by 300, 200, 150, 117, 112 and 50 ps, then late by 30 ps, all at full speed
+    let high[1] = $natural - $dfall + 300e-12
+    let high[2] = $natural - $dfall + 200e-12
+    let high[3] = $natural - $dfall + 150e-12
+    let high[4] = $natural - $dfall + 117e-12
+    let high[5] = $natural - $dfall + 112e-12
+    let high[6] = $natural - $dfall + 50e-12
+    let high[7] = $natural - $dfall - 30e-12
+    * halfway through the window, then 100 and 50 ps before the close
+    let delay[8] = $hs + $dfall + ($hs + $drise - $dfall)/2 - $tsel
+    let delay[9] = $dhold - 100e-12
+    let delay[10] = $dhold - 50e-12
+    * one cycle with no read to carry the last flag
+    let delay[11] = -1
+  end
 
-set wr_singlescale
-set wr_vecnames
-let sdl = v(xcol.xrd.sdl)
-let q = v(xcol.xrd.q)
-wrdata waves.txt v(clk) v(clk_s) sdl q v(flag) v(vdd)
+  * Clock and select sources of the cycles, and the rising edge after them. A cycle's select comes
+  * back that long after its edge, stays with the edge at 0, and stays away when negative.
+  set clkpw = ( 0 0 )
+  set selpw = ( 0 0 )
+  set level = 0
+  let r = $t0
+  let j = 0
+  while j lt n
+    let a = r + $tr
+    let b = r + high[j]
+    let c = b + $tr
+    set clkpw = ( $clkpw $&r 0 $&a $vs $&b $vs $&c 0 )
+    let x = delay[j]
+    let f = r + $sel
+    let g = f + $tr
+    if x gt 0
+      if $level gt 0
+        set selpw = ( $selpw $&f $vs $&g 0 )
+      end
+      let a = r + x
+      let b = a + $tr
+      set selpw = ( $selpw $&a 0 $&b $vs )
+      set level = 1
+    end
+    if x eq 0
+      if $level eq 0
+        set selpw = ( $selpw $&f 0 $&g $vs )
+        set level = 1
+      end
+    end
+    if x lt 0
+      if $level gt 0
+        set selpw = ( $selpw $&f $vs $&g 0 )
+        set level = 0
+      end
+    end
+    let r = r + high[j] + low[j]
+    let j = j + 1
+  end
+  let a = r + $tr
+  set clkpw = ( $clkpw $&r 0 $&a $vs )
+  let stop = r
+  if $pass eq 6
+    let stop = r + 300e-12
+  end
+  let x = delay[0]
+  set d = "$&x"
+  let x = $t0 + high[0] + low[0]
+  set second = "$&x"
+  let x = r - 100e-12
+  set sample = "$&x"
+  alter @vclk[pwl] = [ $clkpw ]
+  alter @vsel0[pwl] = [ $selpw ]
+  tran $tstep $&stop
+
+  if $pass lt 6
+    meas tran bis_settle when v($latch)=$vh rise=1 from=$t0
+    meas tran bis_close when v(clk_s)=$vh rise=1 from=$second
+    meas tran bis_flag find v(flag) at=$sample
+    let x = bis_close - bis_settle
+    if bis_flag gt $vh
+      set lo = $d
+      if x lt $hold
+        set hold = "$&x"
+        set dhold = $d
+      end
+    else
+      set hi = $d
+      set lost = 1
+    end
+  end
+  let x = $pass + 1
+  set pass = "$&x"
+  if $pass eq 6
+    if $lost eq 0
+      echo "window: every bisection run was flagged, the close lies past its range"
+      set pass = 8
+    end
+    if $hold gt 0.5
+      echo "window: no bisection run was flagged, the close lies before its range"
+      set pass = 8
+    end
+  end
+end
+
+if $pass eq 7
+  let x = $hold*1e12
+  echo "shadow_close_ps = $&x"
+  set wr_singlescale
+  set wr_vecnames
+  let q = v(xcol.xrd.q)
+  let sdl = v($latch)
+  let shadow_close = 0*v(vdd) + $hold
+  wrdata waves.txt v(clk) v(clk_s) v(sdl_rst) sdl q v(flag) v(vdd) shadow_close
+end
 .endc
 .end

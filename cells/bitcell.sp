@@ -10,7 +10,9 @@ xpd1 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 xax0 wbl wwl q vss sg13_lv_nmos w=0.3u l=0.13u
 xax1 wblb wwl qb vss sg13_lv_nmos w=0.3u l=0.13u
 
-* read port: a stored 1 discharges lbl; 0.4u each sets the discharge of about 10 fF in ~100 ps at tt
-xrd0 lbl rwl rn vss sg13_lv_nmos w=0.4u l=0.13u
-xrd1 rn q vss vss sg13_lv_nmos w=0.4u l=0.13u
+* read port: a stored 1 discharges lbl
+* 0.8u each: the far LBL of the drawn column (12 fF of wire with the slice's share) took 180 ps to discharge
+* at tt with 0.4u; 0.6u and then 0.8u took 55 and 25 ps more off the read access, for 0.2 um of cell height
+xrd0 lbl rwl rn vss sg13_lv_nmos w=0.8u l=0.13u
+xrd1 rn q vss vss sg13_lv_nmos w=0.8u l=0.13u
 .ends bitcell

@@ -24,10 +24,4 @@ xc15 wwl15 wbl wblb rwl15 lbl1 vdd vss bitcell
 
 xrd lbl0 lbl1 pch_b sdl_rst clk_s qb err vddp vss slice_read
 xwd wd wbl wblb vddp vss write_driver
-
-* estimated wire loads: 8 cells of 3.0 um per LBL, 16 per WBL, at 0.2 fF/um
-cw_lbl0 lbl0 vss 4.8f
-cw_lbl1 lbl1 vss 4.8f
-cw_wbl wbl vss 9.6f
-cw_wblb wblb vss 9.6f
 .ends bitslice

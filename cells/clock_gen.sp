@@ -28,7 +28,9 @@ xd4 d3 d4 vddp vss inv wn=0.3u wp=0.6u
 xd5 d4 d5 vddp vss inv wn=0.3u wp=0.6u
 * wider tail so rwl_en rises about 50 ps after pch_b
 xd6 d5 d6 vddp vss inv wn=0.6u wp=1.2u
-xd7 d6 d7 vddp vss inv wn=1.0u wp=2.0u
+* The last stage sets the 100 ps between the old row's predecode falling and rwl_en at ff (104 ps in the
+* clock_gen bench, 107 ps on the read path); at 1.0u it left 86 ps once the predecode wire was counted.
+xd7 d6 d7 vddp vss inv wn=0.6u wp=1.2u
 
 * estimated wire loads
 cwck ck vss 2f
@@ -43,8 +45,8 @@ xpch ck d5 pch_b vddp vss nand2 wn=5.0u wp=3.0u
 
 * read wordline enable
 * Straight from the clk pin so rwl_en falls ahead of pch_b and of the address change.
-* 16 nand3 inputs and wire, about 50 fF
-xrwl clk d7 rwl_en vddp vss nand2 wn=3.0u wp=3.0u
+* 16 row gate inputs of 1.7u and wire, about 60 fF; the wide P gives the sharp rise that starts every read
+xrwl clk d7 rwl_en vddp vss nand2 wn=3.0u wp=5.0u
 
 * latch reset pulse, high from d1 falling to d6 rising
 * It ends a stage before rwl_en rises at every corner (hence the wide N), and its wide P gives it a sharp

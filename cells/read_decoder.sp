@@ -15,13 +15,32 @@ xien2 renb reni vddp vss inv wn=0.15u wp=0.3u
 
 * input registers; the address ones take the inverted pin, so q is the complement
 * REN is cleared through the wake delay
-xa0 raddrb0 clk_r vss ab0 a0 vddp vss dffr
-xa1 raddrb1 clk_r vss ab1 a1 vddp vss dffr
-xa2 raddrb2 clk_r vss ab2 a2 vddp vss dffr
-xa3 raddrb3 clk_r vss ab3 a3 vddp vss dffr
+xa0 raddrb0 clk_r vss abq0 aq0 vddp vss dffr
+xa1 raddrb1 clk_r vss abq1 aq1 vddp vss dffr
+xa2 raddrb2 clk_r vss abq2 aq2 vddp vss dffr
+xa3 raddrb3 clk_r vss abq3 aq3 vddp vss dffr
+
+* address buffers
+* The predecode is driven from the flip-flop's slave node through two inverters. Its own output NOR rose
+* 110 ps after that node at tt under the predecode load, which left rwl_en 95 ps after the predecode at ff,
+* under the 100 ps that the precharge pulse keeps.
+xab0 aq0 ab0 vddp vss inv wn=0.4u wp=0.8u
+xab1 aq1 ab1 vddp vss inv wn=0.4u wp=0.8u
+xab2 aq2 ab2 vddp vss inv wn=0.4u wp=0.8u
+xab3 aq3 ab3 vddp vss inv wn=0.4u wp=0.8u
+* two nand inputs each and wire, about 6 fF
+xaa0 ab0 a0 vddp vss inv wn=0.6u wp=1.2u
+xaa1 ab1 a1 vddp vss inv wn=0.6u wp=1.2u
+xaa2 ab2 a2 vddp vss inv wn=0.6u wp=1.2u
+xaa3 ab3 a3 vddp vss inv wn=0.6u wp=1.2u
 xen reni clk_r rst en enb vddp vss dffr
 
-* each RWL drives 16 read devices of 0.4u and ~12 fF of wire, ~25 fF; a wide P for the rising edge that times the read
+* each RWL drives 16 read devices of 0.6u and ~12 fF of wire, ~30 fF; a wide P for the rising edge that times the read
+* Predecode inverters 0.9/1.2u for four row gates of 1.7u each, N-heavy because the old row's predecode
+* must fall 100 ps before rwl_en rises (106 ps at ff, 0.6u N gave 99 ps). Row gates with 1.2u N, because wlb falls
+* through three in series into the 3.75u driver; at 0.6u (and a 2.0u driver P) rwl_en to rwl took 145 ps
+* at tt, against 107 ps now.
 xdec a0 ab0 a1 ab1 a2 ab2 a3 ab3 en rwl_en
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vss decode4x16 wn=0.5u wp=2.0u
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vss decode4x16 wn=0.75u wp=3.0u
++ gn=1.2u gp=0.5u pn=0.9u pp=1.2u
 .ends read_decoder

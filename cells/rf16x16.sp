@@ -67,40 +67,41 @@ xb15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wd15 pch_b sdl_rst clk_s rdq_b15 err15 vdd vddp vss bitslice
 
-* estimated wire loads at 0.2 fF/um: wordlines across 16 columns at the drawn slice pitch of 3.81 um,
-* slice-wide controls across the array plus 20 um from clock_gen, per-bit outputs ~25 um
-cw_rwl0 rwl0 vss 12.2f
-cw_wwl0 wwl0 vss 12.2f
-cw_rwl1 rwl1 vss 12.2f
-cw_wwl1 wwl1 vss 12.2f
-cw_rwl2 rwl2 vss 12.2f
-cw_wwl2 wwl2 vss 12.2f
-cw_rwl3 rwl3 vss 12.2f
-cw_wwl3 wwl3 vss 12.2f
-cw_rwl4 rwl4 vss 12.2f
-cw_wwl4 wwl4 vss 12.2f
-cw_rwl5 rwl5 vss 12.2f
-cw_wwl5 wwl5 vss 12.2f
-cw_rwl6 rwl6 vss 12.2f
-cw_wwl6 wwl6 vss 12.2f
-cw_rwl7 rwl7 vss 12.2f
-cw_wwl7 wwl7 vss 12.2f
-cw_rwl8 rwl8 vss 12.2f
-cw_wwl8 wwl8 vss 12.2f
-cw_rwl9 rwl9 vss 12.2f
-cw_wwl9 wwl9 vss 12.2f
-cw_rwl10 rwl10 vss 12.2f
-cw_wwl10 wwl10 vss 12.2f
-cw_rwl11 rwl11 vss 12.2f
-cw_wwl11 wwl11 vss 12.2f
-cw_rwl12 rwl12 vss 12.2f
-cw_wwl12 wwl12 vss 12.2f
-cw_rwl13 rwl13 vss 12.2f
-cw_wwl13 wwl13 vss 12.2f
-cw_rwl14 rwl14 vss 12.2f
-cw_wwl14 wwl14 vss 12.2f
-cw_rwl15 rwl15 vss 12.2f
-cw_wwl15 wwl15 vss 12.2f
+* estimated wire loads at 0.2 fF/um: wordlines from the decoders to the first column, about 5 um (the drawn
+* columns carry their own 0.9 to 1.2 fF of each wordline), slice-wide controls across the array plus 20 um
+* from clock_gen, per-bit outputs ~25 um
+cw_rwl0 rwl0 vss 1f
+cw_wwl0 wwl0 vss 1f
+cw_rwl1 rwl1 vss 1f
+cw_wwl1 wwl1 vss 1f
+cw_rwl2 rwl2 vss 1f
+cw_wwl2 wwl2 vss 1f
+cw_rwl3 rwl3 vss 1f
+cw_wwl3 wwl3 vss 1f
+cw_rwl4 rwl4 vss 1f
+cw_wwl4 wwl4 vss 1f
+cw_rwl5 rwl5 vss 1f
+cw_wwl5 wwl5 vss 1f
+cw_rwl6 rwl6 vss 1f
+cw_wwl6 wwl6 vss 1f
+cw_rwl7 rwl7 vss 1f
+cw_wwl7 wwl7 vss 1f
+cw_rwl8 rwl8 vss 1f
+cw_wwl8 wwl8 vss 1f
+cw_rwl9 rwl9 vss 1f
+cw_wwl9 wwl9 vss 1f
+cw_rwl10 rwl10 vss 1f
+cw_wwl10 wwl10 vss 1f
+cw_rwl11 rwl11 vss 1f
+cw_wwl11 wwl11 vss 1f
+cw_rwl12 rwl12 vss 1f
+cw_wwl12 wwl12 vss 1f
+cw_rwl13 rwl13 vss 1f
+cw_wwl13 wwl13 vss 1f
+cw_rwl14 rwl14 vss 1f
+cw_wwl14 wwl14 vss 1f
+cw_rwl15 rwl15 vss 1f
+cw_wwl15 wwl15 vss 1f
 cw_clk_s clk_s vss 16.2f
 cw_pch_b pch_b vss 16.2f
 cw_sdl_rst sdl_rst vss 16.2f

@@ -76,7 +76,9 @@ def main(argv=None):
                 print(f"# read at edge {read.edge}: settle {read.settle} capture {read.capture} "
                       f"close {read.close} captured {read.captured} flagged {read.flagged}")
             if args.kind == "window":
+                shadow_close = float(waves["shadow_close"][0])
                 figures = window.window_counts(reads)
+                figures.update(window.window_ends(reads, shadow_close))
             else:
                 figures = window.mismatch_figures(reads)
     except (OSError, WaveError) as error:

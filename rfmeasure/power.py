@@ -7,7 +7,7 @@ import numpy as np
 from .memory import BITS, checker_word, logic_level
 from .waves import WaveError
 
-CELL = re.compile(r"^(?:v\()?xdut\.xb(\d+)\.xc(\d+)\.q\)?$")
+CELL = re.compile(r"^(?:v\()?xdut\.xb(\d+)\.xc(\d+)_q\)?$")
 
 
 def exit_to_read(waves, schedule, vdd, setup=0.1e-9):

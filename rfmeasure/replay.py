@@ -30,7 +30,7 @@ def parse_rows(text):
 
 
 def sdl(bit):
-    return f"xdut.xb{bit}.xrd.sdl"
+    return f"xdut.xb{bit}.xrd_sdl"
 
 
 class Clock:

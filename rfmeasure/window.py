@@ -6,6 +6,8 @@ from .memory import logic_level
 from .waves import WaveError
 
 EARLY_BAND = 100e-12
+# reads this far before the capture edge are the early end of the window
+END_BAND = (100e-12, 120e-12)
 
 
 @dataclass
@@ -16,7 +18,17 @@ class Read:
     capture: float
     close: float
     captured: int | None
-    flagged: bool
+    flag: int | None
+
+    @property
+    def flagged(self):
+        """ERR raised to a full level; an ERR between the levels is no flag."""
+        return self.flag == 1
+
+    @property
+    def quiet(self):
+        """ERR held at a full low level."""
+        return self.flag == 0
 
     @property
     def margin(self):
@@ -46,8 +58,10 @@ def measure_reads(waves, reads, vdd, setup=0.1e-9):
     """Each read of (issuing edge, expected bit) against the slice clock.
 
     The capture edge is the fall of clk_s at the slice, the window closes at its
-    next rise. The main flip-flop output q is sampled at that rise, and the flag
-    at the second rising edge of the macro clock after the read, a setup early.
+    next rise. A read settles at the first rise of sdl after its own latch reset
+    has ended, so a late set of the read before is not taken for it. The main
+    flip-flop output q is sampled at the close, and the flag at the second
+    rising edge of the macro clock after the read, a setup early.
     """
     edges = waves.crossings("clk", vdd / 2, "rise")
     result = []
@@ -55,6 +69,9 @@ def measure_reads(waves, reads, vdd, setup=0.1e-9):
         if edge + 2 >= len(edges):
             raise WaveError(f"run ends before the flag of the read at edge {edge}")
         start, stop = edges[edge], edges[edge + 1]
+        resets = waves.crossings("sdl_rst", vdd / 2, "fall", start=start, stop=stop)
+        if not len(resets):
+            raise WaveError(f"no latch reset for the read at edge {edge}")
         capture = waves.last_crossing("clk_s", vdd / 2, "fall", start, stop)
         if capture is None:
             raise WaveError(f"no capture edge for the read at edge {edge}")
@@ -62,11 +79,11 @@ def measure_reads(waves, reads, vdd, setup=0.1e-9):
         if not len(closes):
             raise WaveError(f"no window close for the read at edge {edge}")
         close = float(closes[0])
-        rises = waves.crossings("sdl", vdd / 2, "rise", start=start, stop=edges[edge + 2])
+        rises = waves.crossings("sdl", vdd / 2, "rise", start=float(resets[0]), stop=edges[edge + 2])
         settle = float(rises[0]) if len(rises) else None
         captured = logic_level(waves.at("q", close), vdd)
         flag = logic_level(waves.at("flag", edges[edge + 2] - setup), vdd)
-        result.append(Read(edge, expected, settle, capture, close, captured, flag != 0))
+        result.append(Read(edge, expected, settle, capture, close, captured, flag))
     return result
 
 
@@ -74,9 +91,30 @@ def window_counts(reads):
     return {
         "early_reads": sum(read.early for read in reads),
         "late_reads": sum(read.late for read in reads),
-        "early_flags": sum(read.early and read.flagged for read in reads),
+        "early_flags": sum(read.early and not read.quiet for read in reads),
         "late_unflagged": sum(read.late and not read.flagged for read in reads),
         "wrong_unflagged": sum(read.wrong and not read.flagged for read in reads),
+    }
+
+
+def window_ends(reads, shadow_close):
+    """Reads at the early end of the window, their flags, and the latest flagged read.
+
+    shadow_close is the latest settle still flagged, as time before the slice
+    clock's rise (negative when the shadow latch closes after that edge). The
+    gap is how far before that close the latest flagged read of a 1 settled.
+    """
+    band = [read for read in reads if read.expected == 1 and read.margin is not None
+            and END_BAND[0] <= read.margin <= END_BAND[1]]
+    gaps = [read.close - read.settle - shadow_close for read in reads
+            if read.expected == 1 and read.flagged and read.settle is not None
+            and read.settle > read.capture]
+    if not gaps:
+        raise WaveError("no flagged read settled after its capture edge")
+    return {
+        "band_reads": len(band),
+        "band_flags": sum(not read.quiet for read in band),
+        "close_gap_ps": min(gaps) * 1e12,
     }
 
 

@@ -52,3 +52,17 @@ def test_entry_without_a_pd_rise_fails(build, tmp_path):
     path.write_text("\n".join(text) + "\n")
     assert main(["entry", str(path)]) == 1
     assert main(["wake", str(path)]) == 1
+
+
+def test_window_figures_need_the_shadow_close(build, tmp_path, capsys):
+    from test_window import read_waves
+    waves = read_waves(build, [(1, -112e-12, 1, False), (2, 1.48e-9, 0, True)])
+    path = tmp_path / "waves.txt"
+    write(waves, path, ("shadow_close", -10e-12))
+    assert main(["window", str(path), "--reads", "1:1,2:1"]) == 0
+    out = capsys.readouterr().out
+    assert "band_reads = 1" in out
+    assert "band_flags = 0" in out
+    assert "close_gap_ps = 30." in out or "close_gap_ps = 29." in out
+    write(waves, path)
+    assert main(["window", str(path), "--reads", "1:1,2:1"]) == 1

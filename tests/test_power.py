@@ -58,7 +58,7 @@ def storage_waves(pattern, flips=()):
             bit = (memory.checker_word(row, pattern) >> column) & 1
             if (column, row) in flips:
                 bit = 1 - bit
-            names.append(f"xdut.xb{column}.xc{row}.q")
+            names.append(f"xdut.xb{column}.xc{row}_q")
             columns.append(np.array([bit * VDD, bit * VDD]))
     return Waves(names, np.column_stack(columns))
 
@@ -70,7 +70,7 @@ def test_retention_counts_flipped_cells():
 
 
 def test_retention_needs_every_cell():
-    waves = Waves(["time", "xdut.xb0.xc0.q"], np.array([[0, 0], [1e-9, 0]]))
+    waves = Waves(["time", "xdut.xb0.xc0_q"], np.array([[0, 0], [1e-9, 0]]))
     with pytest.raises(WaveError):
         power.retention_errors(waves, 0, VDD)
 

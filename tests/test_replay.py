@@ -65,7 +65,7 @@ def replay_waves(build, rows=ROWS, access=None, late_err=True, replay_err=False,
                 delay += 0.1e-9
             if value * VDD != previous:
                 data_changes.append((falls[edge] + delay, value * VDD))
-        signals[f"v(xdut.xb{bit}.xrd.sdl)"] = lambda t, c=sorted(sdl_changes): steps(t, c)
+        signals[f"v(xdut.xb{bit}.xrd_sdl)"] = lambda t, c=sorted(sdl_changes): steps(t, c)
         signals[f"v(rdata{bit})"] = lambda t, c=data_changes: steps(t, c)
     err_changes = []
     if late_err:
@@ -169,7 +169,7 @@ def test_run_that_ends_before_the_replay_flag_fails(build):
 
 
 def test_missing_signals_fail(build):
-    for name in ("v(xdut.xb3.xrd.sdl)", "v(xdut.clk_s)", "vclkpin#branch", "v(err)"):
+    for name in ("v(xdut.xb3.xrd_sdl)", "v(xdut.clk_s)", "vclkpin#branch", "v(err)"):
         with pytest.raises(WaveError):
             figures(replay_waves(build, drop=name))
 

@@ -15,3 +15,5 @@
 .ic v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
 .ic v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
 .ic v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
+* both local bitlines precharged, so the first read starts as every later one does
+.ic v(xcol.lbl0)={vdd} v(xcol.lbl1)={vdd}

@@ -1,41 +1,56 @@
 * The read path of bitslice 0 alone: clock_gen, the row gates and drivers of rows 0 and 8 as in the
 * read decoder, the column, and the error tree. The other 15 columns are their input devices on the
 * shared nets, each group drawn as one device of the summed width. The deck gives clksrc, sel0src,
-* sel8src, the cell storage by .ic, and vdd.
+* sel8src, the cell storage by .ic, and vdd. The array is on vdd and the periphery on vddp behind the
+* macro's own header.
 
 xck1 clksrc clkb vdd 0 inv wn=1u wp=2u
 xck2 clkb clk vdd 0 inv wn=2u wp=4u
 rsel0 sel0src sel0 500
 rsel8 sel8src sel8 500
 
-xcg clk 0 clk_r clk_w clk_s pch_b sdl_rst rwl_en wwl_en vdd 0 clock_gen
-xrow0 rwl_en sel0 vdd rwlb0 vdd 0 nand3
-xdrv0 rwlb0 rwl0 vdd 0 inv wn=0.5u wp=2.0u
-xrow8 rwl_en sel8 vdd rwlb8 vdd 0 nand3
-xdrv8 rwlb8 rwl8 vdd 0 inv wn=0.5u wp=2.0u
+xcg clk 0 clk_r clk_w clk_s pch_b sdl_rst rwl_en wwl_en vddp 0 clock_gen
+xrow0 rwl_en sel0 vddp rwlb0 vddp 0 nand3 wn=1.2u wp=0.5u
+xdrv0 rwlb0 rwl0 vddp 0 inv wn=0.75u wp=3.0u
+xrow8 rwl_en sel8 vddp rwlb8 vddp 0 nand3 wn=1.2u wp=0.5u
+xdrv8 rwlb8 rwl8 vddp 0 inv wn=0.75u wp=3.0u
 
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 0 0 0 0 0 0 0 rwl8 0 0 0 0 0 0 0
-+ 0 pch_b sdl_rst clk_s qb err0 vdd vdd 0 bitslice
-xnext qb 0 qnext vdd 0 nor2
++ 0 pch_b sdl_rst clk_s qb err0 vdd vddp 0 bitslice
 cw_qb qb 0 5f
 
 * the other columns: read devices on rows 0 and 8, precharge, reset and clock inputs
-xlr0 0 rwl0 0 0 sg13_lv_nmos w=6u l=0.13u
-xlr8 0 rwl8 0 0 sg13_lv_nmos w=6u l=0.13u
-xlpch vdd pch_b vdd vdd sg13_lv_pmos w=33u l=0.13u
+xlr0 0 rwl0 0 0 sg13_lv_nmos w=12u l=0.13u
+xlr8 0 rwl8 0 0 sg13_lv_nmos w=12u l=0.13u
+xlpch vddp pch_b vddp vddp sg13_lv_pmos w=33u l=0.13u
 xlrst 0 sdl_rst 0 0 sg13_lv_nmos w=10.5u l=0.13u
 xlckn 0 clk_s 0 0 sg13_lv_nmos w=14.25u l=0.13u
-xlckp vdd clk_s vdd vdd sg13_lv_pmos w=11.25u l=0.13u
+xlckp vddp clk_s vddp vddp sg13_lv_pmos w=11.25u l=0.13u
 cl_ck clk_s 0 30f
 
-xet err0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk_s 0 err_b vdd 0 error_tree
-xflag err_b flag vdd 0 inv
+xet err0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk_s rst err_b vddp 0 error_tree
+
+* header, wake counter, clamps and output isolation with PD held low (flag is the ERR pin)
+* The other columns' outputs sit at 0 on the isolation gates.
+xps 0 clk vdd vddp rst
++ rwl0 0 0 0 0 0 0 0 rwl8 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ qb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 err_b
++ rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15 flag 0
++ power_switch
+cl_rdata0 rdata0 0 10f
 cl_flag flag 0 10f
 
-* estimated wire loads, as in the macro
-cw_rwl0 rwl0 0 12.2f
-cw_rwl8 rwl8 0 12.2f
+* Start awake: the wake counter's two stages counted out and the header on, as two edges after PD fell.
+.ic v(vddp)={vdd} v(xps.pdb)={vdd} v(xps.gate)=0 v(xps.hold)=0 v(rst)=0
+.ic v(xps.m1)={vdd} v(xps.mb1)=0 v(xps.s1)=0 v(xps.q1)={vdd}
+.ic v(xps.m2)={vdd} v(xps.mb2)=0 v(xps.s2)=0 v(xps.q2)={vdd}
+
+* estimated wire loads, as in the macro; a wordline also carries the other 15 columns' drawn segments
+* (0.92 fF each, from the column's extraction)
+cw_rwl0 rwl0 0 14.8f
+cw_rwl8 rwl8 0 14.8f
 cw_clk_s clk_s 0 16.2f
 cw_pch_b pch_b 0 16.2f
 cw_sdl_rst sdl_rst 0 16.2f

@@ -61,24 +61,46 @@ edge after PD falls.
 
 ## Layout
 
-The read slice, slice_read, is drawn by `layout/slice_read.py` with klayout.db and the kit's device PCells.
-The cell is 3.81 um wide and 46.505 um tall (177.18 um2). Sixteen slices abut at a 3.81 um pitch under the
-array, wider than the 2.6 um that an 8T cell needs, because the master input stage and the set-dominant latch
-need six vertical signals at once (clk_s, ckb, sdl, mb, gbl and the slave's output qb) besides the two rails,
-and only four Metal2 tracks with room for vias fit at 2.6 um. The macro's wordline and slice-wide control
-wire loads are estimated for the 3.81 um pitch. Reaching 2.6 um would take the clock spine to Metal3.
+Each column of the array is drawn as one block, `bitslice`, by `layout/bitslice.py` with klayout.db. From
+the top it holds the write driver (`layout/write_driver.py`), rows 0 to 15 of the 8T cell
+(`layout/bitcell.py`, with the kit's device PCells) and the read slice (`layout/slice_read.py`). The column
+is 3.81 um wide and 99.055 um tall (377.4 um2, 23.6 um2 a bit with its read, detection and write
+periphery). For comparison, the kit's 2-port 64x32 SRAM macro is 702.83 by 74.87 um for 2,048 bits
+(25.7 um2 a bit with all of its periphery), while our figure leaves out the decoders, clock_gen, the error
+tree and the header.
+
+| Block | Width x height | Contents |
+|---|---|---|
+| bitcell | 3.81 x 3.12 um | 6T storage, 0.8 um two-device read port, cell-edge rails and wordlines |
+| write_driver | 3.81 x 2.53 um | two 0.6/0.6 um inverters on wbl and wblb |
+| slice_read | 3.81 x 46.505 um | precharge and keepers, merge NAND, GBL, set-dominant latch, flip-flop, shadow latch, error gate |
+| bitslice | 3.81 x 99.055 um | the write driver, 16 cells and the slice, abutted |
+
+![bitslice, the write driver to the left and the read slice to the right](doc/bitslice.png)
+
+Rows alternate in orientation, so neighbouring rows share a rail, and rows 0 to 7 (on lbl0) mirror rows 8
+to 15 (on lbl1), so every cell's read port is the same drawn stack. The slice takes both local bitlines at its
+top edge, so lbl0 runs from row 0 over all sixteen cells and row 0 is the slowest read. Every timing bench
+reads row 0. The local and write bitlines run vertically on Metal4, the supplies (vdd for the cells, vddp for
+the slice and the write driver, vss) vertically on Metal5, and each row's write wordline (Metal2) and read
+wordline (Metal3) cross the full width, so columns abut at the 3.81 um pitch. Wiring above the columns must
+keep off Metal4 and Metal5 there.
+
+The slice is 3.81 um wide, wider than the 2.6 um that an 8T cell alone needs, because the master input
+stage and the set-dominant latch need six vertical signals at once (clk_s, ckb, sdl, mb, gbl and the slave's
+output qb) besides the two rails. The main flip-flop and the shadow latch hang off one clock spine (clk_s
+and its local inverse ckb), and the set-dominant latch sits midway between their input stages, so both see
+sdl through wires of equal length. The slave sits right above the master, so the master's output and the
+slave's storage node stay short. The two local bitline precharge and keeper pairs are mirror images.
 
 ![slice_read, top of the cell to the left](doc/slice_read.png)
 
-The main flip-flop and the shadow latch hang off one clock spine (clk_s and its local inverse ckb), and the
-set-dominant latch sits midway between their input stages, so both see sdl through wires of equal length.
-The slave sits right above the master, so the master's output and the slave's storage node stay short; the
-slave's output qb runs down to the error gate. The two local bitline precharge and keeper pairs are mirror
-images. `make layout` writes the GDS into build/layout, and `make pictures` redraws the PNG from it.
-
-The drawn cell is judged alone in its own configuration, `signoff/slice_read.toml` (DRC, LVS, extraction and
-the capture bench on the extracted netlist, with the macro's clock_gen driving it), and every bench of the
-macro simulates it extracted. The design notes record how its capture point was brought into the band.
+`make layout` writes the GDS and the LEF views of slice_read and bitslice into build/layout, and `make
+pictures` redraws the PNGs from them. The column is judged alone in `signoff/bitslice.toml` (DRC, LVS, LEF,
+extraction, and the read of row 0 on the extracted column at every corner), the slice in
+`signoff/slice_read.toml` (the same checks and its capture bench), and every bench of the macro simulates
+the extracted column. The wordline wire from the decoders to the first column and the slice-wide control
+wires stay estimates in `cells/rf16x16.sp`, because no drawn block carries them.
 
 ## Replay controller
 

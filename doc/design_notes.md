@@ -258,3 +258,61 @@ bitline keeps its own eight unselected cells. The merge delay at tt fell from 0.
 model's error against the extracted read path rose from 1.2% to 4.5%, still under the 5% aimed for
 (`signoff sim` of bench model at tt). The model now reads a little fast, because the bitline stage counts
 from the wordline's half swing while the cell only conducts well later in the edge.
+
+## Far local bitline under-counted
+The schematic column gave both local bitlines 4.8 fF of wire, while a slice below sixteen cells leaves the
+far group's bitline running past the near group's eight cells. The drawn column puts the slice under rows 0
+to 15, so lbl0 runs from row 0 over all sixteen cells and row 0 is the slowest read. Its extraction gives
+lbl0 12.0 fF and lbl1 10.5 fF of wire with the slice's share (`signoff extract` of the column), and every
+timing bench reads row 0 on the extracted column. A mid-column slice would have made both bitlines eight
+cells long, but the drawn slice takes both bitlines at its top edge, so the lower group's bitline would
+have had to cross the slice's own 46.5 um.
+
+## Read access on the extracted column
+With lbl0 at the drawn column's load, the read path read about 1.19 ns at tt and 1.92 ns at ss (row 0 with
+9.6 fF on lbl0 in a copy of the read_path bench), 1% and 4% inside the access limits. Three changes won the
+time back, each measured on that copy at tt and ss:
+- Wordline: the row gates' N went from 0.6 to 1.2 um and the driver from 0.5/2.0 to 0.75/3.0 um, because
+  wlb fell through three minimum devices in series into the driver, and rwl_en's nand got a 5 um P for the
+  added load. rwl_en to rwl0 went from 145 to 107 ps at tt, and the access from 1.187 to 1.138 ns.
+- Read port: the cell's read devices went from 0.4 to 0.6 um, then to 0.8 um once the column was drawn
+  (55 and 25 ps at tt, 100 and 45 ps at ss).
+- Address path: the predecode had been driven by the address flip-flops' output NOR, which rose 110 ps after
+  the slave node under the predecode load. The full read path then showed rwl_en only 95 ps after the old
+  row's predecode fell at ff, under the 100 ps that the precharge pulse keeps (the clock_gen bench's replica
+  had said 142 ps, because it used a lighter, faster predecode). Two inverters from the slave node now drive
+  the predecode, the predecode inverters are 0.9/1.2 um with 6 fF of estimated wire each, and the chain's
+  last stage is 0.6/1.2 um instead of 1.0/2.0 um. That brought the ff margin to 107 ps on the read path and
+  104 ps in the clock_gen bench, at a cost of 21 ps of access at tt.
+
+## Periphery behind the header in the timing benches
+read_path, window and mismatch had run the periphery from the supply. Behind the header, the rail dips by
+about 20 mV at the clock edge at tt, and the access moved by 2% at tt and ss (read_path before and after on
+one tree: 1.054 to 1.075 ns at tt, 1.696 to 1.731 ns at ss). A wordline driver with a 4.0 um P took only
+3 ps more off at tt, so it was not kept.
+
+## Window sweep could not reach the close by stepping the period
+Both clock phases must outlast clock_gen's delay chain, at least about 0.68 ns each at tt, or the next
+precharge and latch reset are cut, which leaves no period short enough to put a full-speed read at the
+shadow latch's close. The window bench now slows a read by its row select instead (a select that returns
+at a set time after the edge), so the precharge and reset stay whole at every period.
+
+## Late set taken for the next read
+The first run of the new sweep showed read 1 settling 1233 ps early instead of 300 ps. The window script
+searched for the latch rising from the clock pin's edge, and read 0's set, 2 ps after the close, fell in
+that search. A read's settle is now searched from the end of its own latch reset pulse.
+
+## Select racing the wordline enable at ss and -40 C
+A select edge 200 ps after the clock edge crossed mid-swing only 7 ps after rwl_en fell. No wordline glitch
+showed (0.6 mV), but the select now moves 300 ps after the edge.
+
+## Column drawing
+The first column ran the bitlines on Metal2, where the via stacks of the cell blocked every track, so the
+bitlines went to Metal4 and the supplies to Metal5. Its first Metal4 order put lbl0 between wblb and lbl1
+and gave it 23.1 fF; spreading the tracks brought it to 11.9 fF. A first version had row 8 slower than row
+0, because lbl1 feeds the merge NAND's bottom device and its extension ran beside the NAND output. After the
+extension was rerouted, row 0 was 1 to 9 ps slower than row 8 depending on the corner (0.6 um read port, column bench with row 8
+read, each corner). Kit rules met on the way: the tie diffusion's minimum area, widened poly too close to
+contacts, Metal1 end caps and minimum area at contacts and vias, poly slivers where gate lines entered an
+off-centre pad, the P implants of mirrored rows (now run to the cell edge), and row 15 against the slice's
+N-well (a 0.1 um gap).
