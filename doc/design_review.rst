@@ -5,7 +5,8 @@ The plan of the macro was reviewed before circuit work, by reviewers who saw onl
 specification, the locked limits and the plan, and a second review of the plan added cases
 S1 to S4. Each finding below has its failing case, its severity, the fix and the test or
 run that covers it. Findings F1 to F4 come from a review of the first landed schematic
-macro. Every finding's part is built now.
+macro, and G1 to G4 from a review of the drawn slice, the model and the controller, with its
+lesser findings after them. Every finding's part is built now.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +165,56 @@ macro. Every finding's part is built now.
      - minor
      - Run those benches once outside CI, and mend or list what stops working.
      - The record "Crossings of rf16x16", one run of each block bench at each crossing.
+   * - G1
+     - Sixteen slices abut under the array, so the local bitline of the group farther from the
+       slice also runs past the other group's eight cells, while the schematic column gave both
+       bitlines 4.8 fF and every timed read used the near one. Row 8 with 9.6 fF read 1.196 ns at
+       tt and 1.937 ns at ss, 0.3% and 3% inside the access limits.
+     - serious
+     - The column is drawn (bitcell, write driver, sixteen rows over the slice) and extracted in
+       every bench. The slice takes both bitlines at its top edge, so lbl0 runs from row 0 over all
+       sixteen cells and row 0 is the slowest read, which every timing bench reads. The read path
+       won the time back with a wider wordline path, a 0.8 um read port and an address path that
+       keeps the decoder's 100 ps guard at ff (design notes, "Read access on the extracted
+       column").
+     - Rows access_typical and access_every_corner on the extracted column (1.111 ns at tt and
+       1.784 ns at ss in read_path runs before the sign-off), the column's own row row0_read at
+       every corner, and the record "Read access margin".
+   * - G2
+     - The window sweep stopped at 1.2 times the access time, so the latest read settled 225 to
+       360 ps before the window closed and the earliest-early read 150 ps before the capture edge.
+       A shadow latch closing late or early, or a capture point drifting toward 100 ps, passed.
+     - serious
+     - The window bench measures the shadow latch's close in its own run by a six-step bisection
+       and then slows chosen reads by their row select, so that reads land 112 to 119 ps before the
+       capture edge and the latest flagged read settles within 30 ps of the measured close. Both
+       clock phases stay long enough for clock_gen's pulses, because stepping the low phase could
+       not reach the close without cutting the precharge (design notes).
+     - Own rows window_band_flags, window_band_reads and window_close_gap at every corner and at
+       ss, -40 C, beside the locked window rows.
+   * - G3
+     - The capture point and the shadow latch's close were constants from one tt run, used at every
+       corner, and ERR came out at RDATA's clock-to-output instead of its own 0.80 to 0.89 ns at ss.
+     - minor
+     - The model bench measures the capture point, the shadow latch's close and the error
+       register's clock-to-output at its own corner in the same run, and the model gives ERR its
+       own time. The records and the ss model column were remade with them.
+     - Bench model (row model_agreement), ``make records`` and the datasheet's model section.
+   * - G4
+     - read_path, window and mismatch ran the periphery from the supply, so the header drop and the
+       rail's dips at the clock edges were left out of the access and window figures.
+     - minor
+     - The three benches run clock_gen, the decoder, the slices and the error tree from vddp
+       through the macro's own power_switch with PD low. The access moved by 2% at tt and ss.
+     - Rows access_typical, access_every_corner, the window rows and the mismatch rows.
+   * - G5
+     - The wake_ramp row allowed 8 ns, while the wake counter holds the clamps for only one period
+       plus PD's setup when PD falls just before an edge (5.1 ns at 200 MHz). The window and
+       mismatch runs started their first read from a discharged local bitline, and the slave's
+       storage node kicks outside the rails at the clock edges.
+     - minor
+     - The wake_ramp row is held to 5.1 ns, the hold at 200 MHz, and the datasheet gives the
+       fastest clock at which the ramp fits. The first read starts from precharged bitlines. The
+       noise margin of the slave and the latch against the kicks is stated in the datasheet.
+     - Row wake_ramp at every corner, and the datasheet's wake and noise-margin figures.
+

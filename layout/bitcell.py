@@ -1,6 +1,10 @@
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from shapes import Drawing, nm  # noqa: E402
 
 WIDTH, HEIGHT = 3.81, 3.12
 READ_W = 0.8
@@ -31,16 +35,8 @@ NWELL, PSD = layout.layer(31, 0), layout.layer(14, 0)
 PINS = {layer: layout.layer(number, 2) for layer, number in ((METAL1, 8), (METAL2, 10), (METAL3, 30), (METAL4, 50), (METAL5, 67))}
 
 
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(layer).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
-
-
-def around(layer, x, y, half_x, half_y):
-    rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+drawing = Drawing(top)
+rect, around = drawing.rect, drawing.around
 
 
 # devices with the gate vertical; x is the left edge of the diffusion

@@ -1,6 +1,11 @@
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lef  # noqa: E402
+from shapes import Drawing, nm  # noqa: E402
 
 WIDTH = 3.81
 CELL_H, DRIVER_H = 3.12, 2.53
@@ -26,16 +31,8 @@ METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (
 PINS = {layer: layout.layer(number, 2) for layer, number in ((METAL1, 8), (METAL2, 10), (METAL3, 30), (METAL5, 67))}
 
 
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(layer).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
-
-
-def around(layer, x, y, half_x, half_y):
-    rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+drawing = Drawing(top)
+rect, around = drawing.rect, drawing.around
 
 
 def pin(layer, net, x, y):
@@ -143,46 +140,7 @@ os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/bitslice.gds")
 
 
-# LEF abstract: each port's metal under the label as its pin, every other piece of metal as an obstruction
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
-POWER = {"vdd": "POWER", "vddp": "POWER", "vss": "GROUND"}
 
-
-def rectangles(region):
-    for box in region.decompose_trapezoids_to_region().each():
-        box = box.bbox()
-        yield f"RECT {box.left / 1000:.3f} {box.bottom / 1000:.3f} {box.right / 1000:.3f} {box.top / 1000:.3f} ;"
-
-
-def pin_direction(net):
-    if net in POWER:
-        return f"DIRECTION INOUT ;\n    USE {POWER[net]} ;"
-    return "DIRECTION OUTPUT ;" if net in ("qb", "err") else "DIRECTION INPUT ;"
-
-
-pins, obstructions = {}, []
-for name, number in METALS.items():
-    drawn = db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
-    taken = db.Region()
-    for shape in top.shapes(layout.layer(number, 2)).each():
-        if shape.is_text():
-            spot = db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1))
-            piece = drawn.interacting(spot)
-            pins.setdefault(shape.text_string, []).append((name, piece))
-            taken += piece
-    obstructions.append((name, drawn - taken))
-
-lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO bitslice", "  CLASS BLOCK ;",
-         "  ORIGIN 0 0 ;", "  FOREIGN bitslice 0 0 ;", f"  SIZE {WIDTH:.3f} BY {DRIVER_Y + DRIVER_H:.3f} ;", "  SYMMETRY X ;"]
-for net, pieces in pins.items():
-    lines += [f"  PIN {net}", f"    {pin_direction(net)}", "    PORT"]
-    for name, piece in pieces:
-        lines += [f"      LAYER {name} ;"] + [f"        {rect}" for rect in rectangles(piece)]
-    lines += ["    END", f"  END {net}"]
-lines.append("  OBS")
-for name, region in obstructions:
-    if not region.is_empty():
-        lines += [f"    LAYER {name} ;"] + [f"      {rect}" for rect in rectangles(region)]
-lines += ["  END", "END bitslice", "", "END LIBRARY", ""]
-with open("build/layout/bitslice.lef", "w") as lef:
-    lef.write("\n".join(lines))
+# LEF abstract
+lef.write(layout, top, (WIDTH, DRIVER_Y + DRIVER_H), ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"],
+          {"vdd": "POWER", "vddp": "POWER", "vss": "GROUND"}, ("qb", "err"), "build/layout/bitslice.lef")

@@ -1,7 +1,11 @@
 import math
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lef  # noqa: E402
 
 WIDTH = 3.81
 N_LEFT, P_RIGHT = 0.31, WIDTH - 0.31
@@ -533,46 +537,6 @@ os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/slice_read.gds")
 
 
-# LEF abstract: each port's metal under the label as its pin, every other piece of metal as an obstruction
-METALS = {"Metal1": 8, "Metal2": 10}
-POWER = {"vddp": "POWER", "vss": "GROUND"}
 
-
-def rectangles(region):
-    for box in region.decompose_trapezoids_to_region().each():
-        box = box.bbox()
-        yield f"RECT {box.left / 1000:.3f} {box.bottom / 1000:.3f} {box.right / 1000:.3f} {box.top / 1000:.3f} ;"
-
-
-def pin_direction(net):
-    if net in POWER:
-        return f"DIRECTION INOUT ;\n    USE {POWER[net]} ;"
-    return "DIRECTION OUTPUT ;" if net in ("qb", "err") else "DIRECTION INPUT ;"
-
-
-pins, obstructions = {}, []
-for name, number in METALS.items():
-    drawn = db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
-    taken = db.Region()
-    for shape in top.shapes(layout.layer(number, 2)).each():
-        if shape.is_text():
-            spot = db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1))
-            piece = drawn.interacting(spot)
-            pins.setdefault(shape.text_string, []).append((name, piece))
-            taken += piece
-    obstructions.append((name, drawn - taken))
-
-lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO slice_read", "  CLASS BLOCK ;",
-         "  ORIGIN 0 0 ;", "  FOREIGN slice_read 0 0 ;", f"  SIZE {WIDTH:.3f} BY {top.dbbox().height():.3f} ;", "  SYMMETRY X ;"]
-for net, pieces in pins.items():
-    lines += [f"  PIN {net}", f"    {pin_direction(net)}", "    PORT"]
-    for name, piece in pieces:
-        lines += [f"      LAYER {name} ;"] + [f"        {rect}" for rect in rectangles(piece)]
-    lines += ["    END", f"  END {net}"]
-lines.append("  OBS")
-for name, region in obstructions:
-    if not region.is_empty():
-        lines += [f"    LAYER {name} ;"] + [f"      {rect}" for rect in rectangles(region)]
-lines += ["  END", "END slice_read", "", "END LIBRARY", ""]
-with open("build/layout/slice_read.lef", "w") as lef:
-    lef.write("\n".join(lines))
+# LEF abstract
+lef.write(layout, top, (WIDTH, top.dbbox().height()), ["Metal1", "Metal2"], {"vddp": "POWER", "vss": "GROUND"}, ("qb", "err"), "build/layout/slice_read.lef")

@@ -1,6 +1,10 @@
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from shapes import Drawing, nm  # noqa: E402
 
 WIDTH, HEIGHT = 3.81, 2.53
 N_Y, P_Y, ROW = 0.33, 1.55, 1.24
@@ -22,16 +26,8 @@ NWELL, PSD = layout.layer(31, 0), layout.layer(14, 0)
 PINS = {METAL1: layout.layer(8, 2), METAL4: layout.layer(50, 2)}
 
 
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(layer).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
-
-
-def around(layer, x, y, half_x, half_y):
-    rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+drawing = Drawing(top)
+rect, around = drawing.rect, drawing.around
 
 
 def mos(kind, x, y):

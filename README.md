@@ -157,17 +157,18 @@ Verilog 13 (model and controller benches), OpenROAD-flow-scripts under `$FLOW_HO
 signed off. `SIGNOFF OPEN` would mean that everything that failed is on the pending list, `signoff/pending`,
 which is empty now.
 
-The main job, the checkerboard written and read on the whole macro at typical:
+The main job, the checkerboard written and read on the whole macro at typical, which draws the column first
+and takes about 5 minutes on one core (312 s of wall time here):
 
     make typical
 
-The tests, which run the measurement tests, lint the controller with Verilator, draw the slice and then run
-the whole sign-off of both configurations, the macro (`signoff/rf16x16.toml`) and the drawn slice
-(`signoff/slice_read.toml`):
+The tests, which run the measurement tests, lint the controller with Verilator, draw the slice and the column
+and then run the whole sign-off of the three configurations, the macro (`signoff/rf16x16.toml`), the drawn
+slice (`signoff/slice_read.toml`) and the drawn column (`signoff/bitslice.toml`):
 
     make check
 
-`make check` fails unless both configurations end `SIGNOFF PASS`.
+`make check` fails unless all three configurations end `SIGNOFF PASS`.
 
 Each configuration carries its planted faults as `[[fault]]` entries, patches under `tests/faults/` that
 signoff applies to a copy, each with a first line that says it is a deliberate test bug:

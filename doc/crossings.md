@@ -70,3 +70,17 @@ The same start gave 1.02301 ns at ff, 1.08 V and 125 C against 1.02295 ns from t
 
 The capture point at ff, 1.32 V and 125 C on the schematic (24.5 ps) is the closest to the band's lower edge
 of any schematic run, which is expected, because the fast hot corner has the shortest master delay.
+
+## The drawn column
+
+The column's own bench (`signoff sim signoff/bitslice.toml column`, row 0 read on the extracted column, 0.8 um
+read port) was run once at each crossing, outside CI:
+
+| Crossing | Row 0, read wordline to latch | Read captured |
+|---|---|---|
+| ss, 1.08 V, -40 C | 0.622 ns | yes |
+| ff, 1.08 V, 125 C | 0.376 ns | yes |
+| ff, 1.32 V, 125 C | 0.268 ns | yes |
+
+Every figure stays under the 0.84 ns of the column's row. The slow and cold crossing is 10 ps slower than
+the ss corner (0.610 ns), as the slice's capture point there also showed.

@@ -1,0 +1,36 @@
+# Read access margin
+
+The access rows allow 1.2 ns at tt and 2.0 ns at every corner, from the clock pin to the set-dominant
+latch's output. We aim for 10% under each limit on the slowest read of the drawn column, row 0 at the far
+end of lbl0. The worst corner of the second row is ss. This record keeps the three attempts made to reach
+that aim and what bounds the result.
+
+| Step | Circuit | tt (ns) | ss (ns) | Margin at tt | Margin at ss |
+|---|---|---|---|---|---|
+| start | sizes of the previous release, row 0 with 9.6 fF on lbl0 | 1.187 | 1.923 | 1.1% | 3.9% |
+| 1 | wordline path: row gates 1.2 um N, driver 0.75/3.0 um, rwl_en P 5 um | 1.138 | 1.844 | 5.2% | 7.8% |
+| 2 | read port 0.6 um, with the address buffers that keep the decoder's guard at ff | 1.105 | 1.780 | 7.9% | 11.0% |
+| 3a | the drawn column extracted, periphery behind the header, read port 0.6 um | 1.132 | 1.825 | 5.7% | 8.8% |
+| 3b | the same with the read port at 0.8 um and the cell redrawn 0.2 um taller | 1.111 | 1.784 | 7.5% | 10.8% |
+
+Steps 1 and 2 ran on a copy of the read_path bench with 9.6 fF on lbl0 and the schematic column, and
+steps 3a and 3b on the read_path bench itself with the extracted column. Step 3b is the circuit that is
+signed off, and its step-halved run (5 ps) read 1.108 ns at tt and 1.782 ns at ss.
+
+Changes tried and not kept, on the same copy at tt and ff: predecode gates of twice the width (the address
+flip-flops' output NOR then rose 90 ps later), wider address buffers (0.6/1.2 and 1.0/2.0 um, slower
+because they load the slave node), a wider P in the predecode nands (slower select), a 1.0/4.0 um wordline
+driver (3 ps gained), and a last chain stage of 0.8/1.6 um (the clock_gen bench then left 95 ps between the
+predecode and rwl_en at ff, under the 100 ps guard).
+
+## What bounds it
+At tt the read spends 595 ps from the clock pin to rwl_en, 115 ps to the wordline, about 200 ps on the
+local bitline and 200 ps through the merge NAND, the GBL and the latch. The wordline enable must rise at
+least 100 ps after the old row's predecode falls, and that guard binds at ff, where the chain and the
+decoder both run fastest (107 ps on the read path). Both scale alike with process, supply and temperature,
+so the same chain leaves 176 ps at tt and 280 ps at ss, and about 76 ps of the tt access is the guard's
+scaling. Taking it back needs a wordline enable timed from a replica of the decoder instead of a fixed
+chain. The merge and latch stages sit in the drawn slice, whose capture point stands 2.6 ps inside its
+band at fs, so resizing them means redrawing the slice and centring the capture point again. The access at
+tt therefore stays 7.5% under its limit, short of the 10% aimed for, and every corner is 10.8% or more under
+the 2.0 ns limit.
