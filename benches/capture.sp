@@ -51,9 +51,9 @@ vrwl1 rwl1_in 0 pwl(0 {vdd} {tread} {vdd} {tread+50p} {vdd-sel1*vdd} 10n {vdd-se
 xdrwl0 rwl0_in rwl0 vdd 0 inv wn=1u wp=2u
 xdrwl1 rwl1_in rwl1 vdd 0 inv wn=1u wp=2u
 
-* estimated row loads, the other 15 bits and 61 um of word line
-crwl0 rwl0 0 19f
-crwl1 rwl1 0 19f
+* row loads: the other 15 bits' read gates (12 um, about 15 fF) and the word line over 16 drawn cells (15 fF)
+crwl0 rwl0 0 30f
+crwl1 rwl1 0 30f
 
 * array column, rows 0 to 7 on lbl0 and rows 8 to 15 on lbl1
 xc0 0 vdd 0 rwl0 lbl0 vdd 0 bitcell
@@ -72,8 +72,10 @@ xc12 0 vdd 0 0 lbl1 vdd 0 bitcell
 xc13 0 vdd 0 0 lbl1 vdd 0 bitcell
 xc14 0 vdd 0 0 lbl1 vdd 0 bitcell
 xc15 0 vdd 0 0 lbl1 vdd 0 bitcell
-clbl0 lbl0 0 4.8f
-clbl1 lbl1 0 4.8f
+* Bitline wire of the drawn column less the slice's own share, which the extracted slice carries: lbl0 runs
+* over all sixteen cells (10.7 fF) and row 0, at its far end, is the slowest read; lbl1 runs over eight (9.2 fF).
+clbl0 lbl0 0 10.7f
+clbl1 lbl1 0 9.2f
 .ic v(xc0.q)={vdd} v(xc0.qb)=0
 .ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd}
 .ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)=0 v(xc6.qb)={vdd}

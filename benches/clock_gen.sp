@@ -42,8 +42,9 @@ cabuf abuf vss 4f
 xrp1 abuf vddp pre_b vddp vss nand2 wn=0.5u wp=0.6u
 xrp2 pre_b pre vddp vss inv wn=0.9u wp=1.2u
 cpre pre vss 12f
-xrp3 pre vddp vddp row_b vddp vss nand3 wn=1.2u wp=0.5u
-xrp4 row_b rwl_rep vddp vss inv wn=0.75u wp=3.0u
+xrp3 pre vddp vddp row_b vddp vss nand3 wn=1.2u wp=0.15u
+xrp3e row_b vddp vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xrp4 row_b rwl_rep vddp vss inv wn=1.5u wp=3.0u
 crwlrep rwl_rep vss 30f
 
 * clk_w load: 20 dffr clock pins (two real, 18 as 2.0 fF) and 12 fF of wire
@@ -82,16 +83,16 @@ xsl3 sdl_rst vss rstload
 csdlpins sdl_rst vss 10f
 csdl sdl_rst vss 16f
 
-* rwl_en and wwl_en loads: 16 row nand3 inputs each (4 real, 12 as 2.3 fF on the write side and 3.5 fF
-* on the wider read side) and 12 fF of wire
-.subckt decload g vddp vss wn=0.6u
-xn0 g vddp vddp y vddp vss nand3 wn={wn} wp=0.5u
+* rwl_en and wwl_en loads: 16 row nand3 inputs each (4 real, 12 as 2.3 fF on the write side and 3.7 fF
+* on the wider read side, whose enable P is 0.75u) and 12 fF of wire
+.subckt decload g vddp vss wn=0.6u wp=0.5u
+xn0 g vddp vddp y vddp vss nand3 wn={wn} wp={wp}
 .ends decload
-xrl0 rwl_en vddp vss decload wn=1.2u
-xrl1 rwl_en vddp vss decload wn=1.2u
-xrl2 rwl_en vddp vss decload wn=1.2u
-xrl3 rwl_en vddp vss decload wn=1.2u
-crwlpins rwl_en vss 42f
+xrl0 rwl_en vddp vss decload wn=1.2u wp=0.75u
+xrl1 rwl_en vddp vss decload wn=1.2u wp=0.75u
+xrl2 rwl_en vddp vss decload wn=1.2u wp=0.75u
+xrl3 rwl_en vddp vss decload wn=1.2u wp=0.75u
+crwlpins rwl_en vss 45f
 crwl rwl_en vss 12f
 xwl0 wwl_en vddp vss decload
 xwl1 wwl_en vddp vss decload

@@ -45,7 +45,7 @@ xpch ck d5 pch_b vddp vss nand2 wn=5.0u wp=3.0u
 
 * read wordline enable
 * Straight from the clk pin so rwl_en falls ahead of pch_b and of the address change.
-* 16 row gate inputs of 1.7u and wire, about 60 fF; the wide P gives the sharp rise that starts every read
+* 16 row gate inputs of 1.95u and wire, about 65 fF; the wide P gives the sharp rise that starts every read
 xrwl clk d7 rwl_en vddp vss nand2 wn=3.0u wp=5.0u
 
 * latch reset pulse, high from d1 falling to d6 rising

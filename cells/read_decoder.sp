@@ -35,12 +35,16 @@ xaa2 ab2 a2 vddp vss inv wn=0.6u wp=1.2u
 xaa3 ab3 a3 vddp vss inv wn=0.6u wp=1.2u
 xen reni clk_r rst en enb vddp vss dffr
 
-* each RWL drives 16 read devices of 0.6u and ~12 fF of wire, ~30 fF; a wide P for the rising edge that times the read
-* Predecode inverters 0.9/1.2u for four row gates of 1.7u each, N-heavy because the old row's predecode
+* each RWL drives 16 read devices of 0.8u and 15 fF of drawn wire, ~30 fF; a wide P for the rising edge that times the read
+* Predecode inverters 0.9/1.2u for four row gates of 1.35u each, N-heavy because the old row's predecode
 * must fall 100 ps before rwl_en rises (106 ps at ff, 0.6u N gave 99 ps). Row gates with 1.2u N, because wlb falls
-* through three in series into the 3.75u driver; at 0.6u (and a 2.0u driver P) rwl_en to rwl took 145 ps
-* at tt, against 107 ps now.
+* through three in series into the 4.5u driver; at 0.6u (and a 2.0u driver P) rwl_en to rwl took 145 ps
+* at tt, against about 120 ps now.
+* The old row must be off early in the precharge pulse, because the latch reset only acts once GBL is high
+* again. With a 0.5u enable P and a 0.75u driver N the old wordline fell so late at fs that GBL rose 104 ps
+* before the reset ended and the latch stayed set (checkerboard at fs: rows read as all ones). A 0.75u
+* enable P and a 1.5u driver N give 127 ps there; it failed below about 108 ps.
 xdec a0 ab0 a1 ab1 a2 ab2 a3 ab3 en rwl_en
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vss decode4x16 wn=0.75u wp=3.0u
-+ gn=1.2u gp=0.5u pn=0.9u pp=1.2u
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vss decode4x16 wn=1.5u wp=3.0u
++ gn=1.2u gp=0.15u ge=0.6u pn=0.9u pp=1.2u
 .ends read_decoder

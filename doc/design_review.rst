@@ -175,10 +175,11 @@ lesser findings after them. Every finding's part is built now.
        every bench. The slice takes both bitlines at its top edge, so lbl0 runs from row 0 over all
        sixteen cells and row 0 is the slowest read, which every timing bench reads. The read path
        won the time back with a wider wordline path, a 0.8 um read port and an address path that
-       keeps the decoder's 100 ps guard at ff (design notes, "Read access on the extracted
-       column").
-     - Rows access_typical and access_every_corner on the extracted column (1.111 ns at tt and
-       1.784 ns at ss in read_path runs before the sign-off), the column's own row row0_read at
+       keeps the decoder's 100 ps guard at ff, with an old wordline that turns off in time for
+       the latch reset at fs (design notes, "Read access on the extracted column" and "Latch left
+       set at fs").
+     - Rows access_typical and access_every_corner on the extracted column (1.126 ns at tt and
+       1.808 ns at ss in read_path runs before the sign-off), the column's own row row0_read at
        every corner, and the record "Read access margin".
    * - G2
      - The window sweep stopped at 1.2 times the access time, so the latest read settled 225 to

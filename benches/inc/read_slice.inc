@@ -10,10 +10,12 @@ rsel0 sel0src sel0 500
 rsel8 sel8src sel8 500
 
 xcg clk 0 clk_r clk_w clk_s pch_b sdl_rst rwl_en wwl_en vddp 0 clock_gen
-xrow0 rwl_en sel0 vddp rwlb0 vddp 0 nand3 wn=1.2u wp=0.5u
-xdrv0 rwlb0 rwl0 vddp 0 inv wn=0.75u wp=3.0u
-xrow8 rwl_en sel8 vddp rwlb8 vddp 0 nand3 wn=1.2u wp=0.5u
-xdrv8 rwlb8 rwl8 vddp 0 inv wn=0.75u wp=3.0u
+xrow0 rwl_en sel0 vddp rwlb0 vddp 0 nand3 wn=1.2u wp=0.15u
+xrowe0 rwlb0 rwl_en vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xdrv0 rwlb0 rwl0 vddp 0 inv wn=1.5u wp=3.0u
+xrow8 rwl_en sel8 vddp rwlb8 vddp 0 nand3 wn=1.2u wp=0.15u
+xrowe8 rwlb8 rwl_en vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xdrv8 rwlb8 rwl8 vddp 0 inv wn=1.5u wp=3.0u
 
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 0 0 0 0 0 0 0 rwl8 0 0 0 0 0 0 0

@@ -1,29 +1,28 @@
-* bitline: capacitance and read current of one local bitline, eight cells and the drawn slice
+* bitline: capacitance and read current of local bitline 0 of a bitslice column, its cells and the drawn slice
 
+* The sources sit on the column's inner bitlines, so the load is the column's own (its cells, wire and
+* the slice's gates).
 vdd vdd 0 {vdd}
-vlbl lbl0 0 dc {vdd} ac 1
-vlbl1 lbl1 0 {vdd}
+vlbl xcol.lbl0 0 dc {vdd} ac 1
+vlbl1 xcol.lbl1 0 {vdd}
 
-* every cell written to 1 through its write port, cell 0 selected for reading
+* Every cell is written to 1 through its write port, row 0 selected for reading. The write bitlines are
+* held by sources too, because the write driver alone can't hold them against sixteen open cells in the
+* operating point.
 vwwl wwl 0 {vdd}
-vwbl wbl 0 {vdd}
-vwblb wblb 0 0
+vwd wd 0 {vdd}
+vwbl xcol.wbl 0 {vdd}
+vwblb xcol.wblb 0 0
 vrwl rwl0 0 {vdd}
-xc0 wwl wbl wblb rwl0 lbl0 vdd 0 bitcell
-xc1 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc2 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc3 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc4 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc5 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc6 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc7 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-cw_lbl0 lbl0 0 4.8f
 
 * precharge off, latch reset off, slice clock high: the evaluate phase
 vpch pch_b 0 {vdd}
 vrst sdl_rst 0 0
 vclks clk_s 0 {vdd}
-xrd lbl0 lbl1 pch_b sdl_rst clk_s qb err vdd 0 slice_read
+
+xcol wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ wd pch_b sdl_rst clk_s qb err vdd vdd 0 bitslice
 
 .control
 set num_threads=1

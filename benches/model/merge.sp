@@ -1,5 +1,6 @@
-* merge: local bitline at the merge gate's trip point to the set-dominant latch, and the capture clock to the flip-flop output, on the drawn slice with its cells
+* merge: local bitline at the merge gate's trip point to the set-dominant latch, and the capture clock to the flip-flop output, on a bitslice column read through row 0
 
+.param tmax=5p
 vdd vdd 0 {vdd}
 
 * slice controls through inverters: precharge to 2.3 ns, latch reset to 2.2 ns, clk_s falling at 1.5 ns to
@@ -12,50 +13,52 @@ xdpch pchsrc pch_b vdd 0 inv wn=2u wp=4u
 xdrst rstsrc sdl_rst vdd 0 inv wn=1u wp=2u
 xdcks ckssrc clk_s vdd 0 inv wn=2u wp=4u
 
-* the evaluating bitline falls linearly at the rate of the bitline stage; the other stays high
-* the evaluating bitline is discharged by its real cells: eight on lbl0, cell 0 holding a 1 (written through
-* its port, held on) and read from 2.8 ns by a wordline driver as the decoder's (0.5u/2.0u) with the 16 read
-* gates and wire of a row; lbl1 has its eight cells unselected and stays precharged
-vwwl wwl 0 {vdd}
-vwbl wbl 0 {vdd}
-vwblb wblb 0 0
+* Row 0 is written to 1 and rows 1 to 15 to 0 through the write port, then row 0 is read from 2.8 ns by a
+* wordline driver of the decoder's size (0.75u/3.0u) with the other 15 cells and the wire of a row.
+* The bitline is discharged by the column's own cells and carries the column's own load.
+vwdsrc wdsrc 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0)
+vwwl0src wwl0src 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 1.9n 0 1.95n {vdd})
+vwwlsrc wwlsrc 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 0.9n 0 0.95n {vdd})
+xdwd wdsrc wd vdd 0 inv wn=0.6u wp=1.2u
+xdwwl0 wwl0src wwl0 vdd 0 inv wn=0.5u wp=2.0u
+xdwwl wwlsrc wwlo vdd 0 inv wn=1.0u wp=4.0u
 vrwlsrc rwlsrc 0 pwl(0 {vdd} 2.8n {vdd} 2.85n 0)
-xdrwl rwlsrc rwl vdd 0 inv wn=0.5u wp=2.0u
-xrl rl0 rwl 0 0 sg13_lv_nmos w=6.0u l=0.13u
-cw_rwl rwl 0 12.2f
-xc0 wwl wbl wblb rwl lbl0 vdd 0 bitcell
-xc1 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc2 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc3 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc4 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc5 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc6 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-xc7 wwl wbl wblb 0 lbl0 vdd 0 bitcell
-cw_lbl0 lbl0 0 4.8f
-xd0 0 0 0 0 lbl1 vdd 0 bitcell
-xd1 0 0 0 0 lbl1 vdd 0 bitcell
-xd2 0 0 0 0 lbl1 vdd 0 bitcell
-xd3 0 0 0 0 lbl1 vdd 0 bitcell
-xd4 0 0 0 0 lbl1 vdd 0 bitcell
-xd5 0 0 0 0 lbl1 vdd 0 bitcell
-xd6 0 0 0 0 lbl1 vdd 0 bitcell
-xd7 0 0 0 0 lbl1 vdd 0 bitcell
-cw_lbl1 lbl1 0 4.8f
+xdrwl rwlsrc rwl0 vdd 0 inv wn=0.75u wp=3.0u
+vwwlldsrc wwlldsrc 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0 0.5n 0 0.55n {vdd})
+xdwwlld wwlldsrc wwlld vdd 0 inv wn=1.0u wp=4.0u
+xr0c0 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c1 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c2 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c3 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c4 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c5 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c6 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c7 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c8 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c9 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c10 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c11 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c12 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c13 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+xr0c14 wwlld vdd 0 rwl0 vdd vdd 0 bitcell
+cw_rwl rwl0 0 12.2f
 
-xrd lbl0 lbl1 pch_b sdl_rst clk_s qb err vdd 0 slice_read
+xcol wwl0 wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo wwlo
++ rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ wd pch_b sdl_rst clk_s qb err vdd vdd 0 bitslice
 xnext qb 0 qnext vdd 0 nor2
 cw_qb qb 0 5f
 cl_err err 0 2f
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(lbl0) v(xrd.sdl) v(clk_s) v(qb)
-.tran 5p 6.5n uic
+.save v(vdd) v(xcol.lbl0) v(xcol.xrd.sdl) v(clk_s) v(qb)
+.tran {tmax} 6.5n uic
 
 .control
 set num_threads=1
 run
 let vh = v(vdd)[0]/2
-meas tran merge trig v(lbl0) val=vh fall=1 targ v(xrd.sdl) val=vh rise=1
+meas tran merge trig v(xcol.lbl0) val=vh fall=1 targ v(xcol.xrd.sdl) val=vh rise=1
 meas tran output trig v(clk_s) val=vh td=4.5n fall=1 targ v(qb) val=vh td=4.5n fall=1
 let merge_ns = merge*1e9
 let output_ns = output*1e9

@@ -158,7 +158,8 @@ signed off. `SIGNOFF OPEN` would mean that everything that failed is on the pend
 which is empty now.
 
 The main job, the checkerboard written and read on the whole macro at typical, which draws the column first
-and takes about 5 minutes on one core (312 s of wall time here):
+and takes about 5 minutes on a free core (312 s here, and 17.5 minutes in a fresh clone with an empty HOME
+while every other core was busy):
 
     make typical
 

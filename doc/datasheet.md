@@ -50,6 +50,22 @@ While PD is high the periphery rail is cut off, RDATA and ERR are 0 and the arra
 falls the macro ignores its pins at the first and second rising edges while the rail settles, and the first
 access is registered at the third rising edge.
 
+The wake counter's hold is shortest when PD falls just before a rising edge: one period plus PD's setup
+(0.144 ns at ss). The rail reaches 2% of its settled level 4.50 ns after PD falls at ss (power_switch bench),
+so the hold covers the ramp for clocks up to 229 MHz at ss (a period of 4.36 ns or more). The wake_ramp row
+holds the ramp to 5.1 ns, the hold at 200 MHz. At 300 MHz the hold is 3.48 ns, so a wake at that clock needs
+one more idle edge before the first access.
+
+The slave of the main flip-flop and the set-dominant latch see charge kicks at the clock edges. On the read
+path (row 0 read at 200 MHz, q and sdl saved, every corner, outside the sign-off run), a stored 1 on the
+slave's storage node dipped by at most 0.19 V (ss) and a stored 0 rose by at most 0.18 V (sf), while the
+slave's output inverter trips at 0.56 V (ss) to 0.68 V (ff). The least static margin is therefore 0.33 V, a
+stored 1 at ss. Kicks outside the rails (up to 0.14 V above VDDP and 0.06 V below ground on that bench) move
+the node away from the trip point and stay well under a junction's turn-on. The latch's low level, more than
+250 ps away from its own edges, rose by at most 0.16 V (ss), against the master's input stage, which trips
+at about half the supply. At fs the tail of the latch's reset was still at 0.33 V 255 ps after it crossed
+half the supply, which is the reset's own slow end and not a kick.
+
 ```
 A read of A with a write of row B, then a read of C (inputs change at the falling edges)
                     R0      F0      R1      F1      R2      F2      R3      F3      R4
@@ -157,54 +173,76 @@ set-dominant latch, is the sum of the read path's stages, each scaled with suppl
 
 The bitline term is the local bitline's charge down to the merge gate's trip point, half the supply, over the
 selected cell's read current less the keeper's. The main flip-flop captures what has settled by its capture
-point, the shadow latch takes what settles before the window closes, and ERR and RDATA follow with the
-slice clock's delay.
+point, the shadow latch takes what settles before the window closes, RDATA follows the falling clock edge by
+the flip-flop's clock-to-output, and ERR by the error register's own. Capture point, window close and both
+output times scale with s(V, T) as the stages do.
 
 The parameters are measured on the blocks by the model bench (`benches/model.py`) at the corner it runs at,
-through the same netlists the sign-off simulates: the wordline deck (clock_gen and read_decoder with the
-macro's loads) gives t_pulse, t_wordline and the slice clock delays; the bitline deck gives C_lbl (the
-bitline's admittance at full and three-quarter swing) and I_read (the mean at full and half swing); the merge
-deck, the extracted slice with its bitline discharged by its own eight cells, gives t_merge and the flip-flop's clock-to-output; a sweep of the logic devices'
-drive current over supply (0.8 to 1.4 V) and temperature (-40 to 125 C) gives alpha, Vt, c and m. The capture
-point (42.2 ps) and the shadow latch's closing point (24.7 ps after the slice clock rises) are the capture
-bench's figures at tt. The same run simulates the read path with the extracted slice and compares.
+through the same netlists the sign-off simulates. Every deck that reads uses the drawn bitslice column,
+extracted, so the local bitline carries the column's own cells and wire, and row 0, at the far end of lbl0,
+is read.
+
+| Deck | Blocks | Gives |
+|---|---|---|
+| wordline | clock_gen, read_decoder with sixteen cells on each timed row, error_tree and the isolation gate of ERR | t_pulse, t_wordline, the slice clock's delays, CLK falling to ERR |
+| bitline | bitslice, all cells holding 1 | C_lbl (the admittance at full and three-quarter swing), I_read (the mean at full and half swing) |
+| merge | bitslice read by its own cell, one-slice clock drivers | t_merge, slice clock falling to the flip-flop output |
+| capture | clock_gen driving a bitslice, with the other slices as lumped loads | capture point, shadow latch close, CLK falling to RDATA at the pin |
+| drive | one micron of each logic device over 0.8 to 1.4 V and -40 to 125 C | alpha, Vt, c, m |
+
+The capture deck keeps the capture bench's definitions. The capture point is the latest SDL crossing before
+the slice clock falls that the main flip-flop still captures, and the shadow latch's close is the latest SDL
+crossing after the slice clock rises that the shadow latch still takes. Each is found by moving the read's
+wordline (or the closing clock edge) between a taken and a lost end and halving the bracket ten times, 12
+transients each, so the last taken and first lost crossings lie within 0.3 ps. The same run simulates the
+read path with the extracted column and compares.
 
 | Parameter | tt (1.2 V, 27 C) | ss (1.08 V, 125 C) |
 |---|---|---|
-| t_pulse, CLK pin to wordline enable | 0.577 ns | 0.921 ns |
-| t_wordline, wordline enable to wordline | 0.146 ns | 0.233 ns |
-| C_lbl, local bitline | 11.16 fF | 11.25 fF |
-| I_read, read current less the keeper's | 75.5 uA | 40.2 uA |
-| bitline stage, C_lbl (V/2) / I_read | 0.089 ns | 0.151 ns |
-| t_merge, bitline at half swing to latch | 0.265 ns | 0.469 ns (ramp deck) |
+| t_pulse, CLK pin to wordline enable | 0.598 ns | 0.958 ns |
+| t_wordline, wordline enable to wordline | 0.117 ns | 0.185 ns |
+| C_lbl, local bitline | 19.03 fF | 19.24 fF |
+| I_read, read current less the keeper's | 159.4 uA | 86.8 uA |
+| bitline stage, C_lbl (V/2) / I_read | 0.072 ns | 0.120 ns |
+| t_merge, bitline at half swing to latch | 0.252 ns | 0.409 ns |
 | alpha, Vt of the drive law | 1.52, 0.548 V | 1.48, 0.538 V |
-| Model access time | 1.076 ns | 1.774 ns |
-| Read path on transistors, drawn slice extracted | 1.126 ns | 1.819 ns |
-| Model error (row model_agreement at tt, limit 15%) | 4.5% | 2.5% (ramp deck) |
+| Capture point, before the slice clock falls | 40.7 ps | 67.7 ps |
+| Shadow latch close, after the slice clock rises | 22.4 ps | 31.1 ps |
+| RDATA in the model, CLK falling to the slice output | 0.500 ns | 0.850 ns |
+| RDATA at the pin, CLK falling, later edge (not used by the model) | 0.849 ns | 1.414 ns |
+| ERR at the pin, CLK falling, later edge | 0.535 ns | 0.873 ns |
+| Model access time | 1.039 ns | 1.672 ns |
+| Read path on transistors, drawn column extracted | 1.111 ns | 1.784 ns |
+| Model error (row model_agreement at tt, limit 15%) | 6.4% | 6.3% |
 
-The tt column is the model bench at tt (`signoff sim` of bench model, as `make model-params` runs it), whose
-parameters are committed in `model/rf16x16_params.svh` for the logic benches. The ss column, the records and
-the temperature check below were made before the merge deck drove its bitline through the real cells; they
-used a ramp source on the bitline, which gave 0.329 ns for t_merge and 1.2% for the error at tt, and they
-were not run again. The sign-off run repeats the tt column. The stage delays moved under 0.4% with the decks'
-steps halved.
+Both columns are the model bench at its corner (`signoff sim signoff/rf16x16.toml model --corner tt`, and
+`--corner ss`), each about 3.8 CPU-minutes. The tt parameters are committed in `model/rf16x16_params.svh`
+for the logic benches (`make model-params`), and the sign-off run repeats the tt column. The ss capture
+point is close to the capture bench's 69 ps there, and the ERR times agree with the pin timing bench (0.804 to
+0.888 ns at ss). RDATA at the pin (1.223 ns for a rising and 1.414 ns for a falling bit at ss) agrees with
+the pin timing bench too, but the model keeps RDATA at the slice output, 0.36 to 0.56 ns earlier, because
+with the pin figure the controller bench's droop, which slows the macro 3.7 times, carries RDATA past the
+controller's register edge. With every deck's time step halved (`--at step=0.5` at tt) the figures moved
+by at most 0.44% (wordline 0.44%, capture point 0.37%, pulse 0.33%, read path 0.25%, ERR 0.16%, shadow
+latch close 0.13%).
 
 The supply and temperature law was checked away from its reference point against the read path with tt
-devices at 1.08 V (`signoff sim` of read_path at tt with vdd=1.08 and temp=-40 or 125): the transistors read
-1.455 ns at -40 C and 1.429 ns at 125 C, the model with the tt parameters 1.529 and 1.366 ns (5.1% and 4.4%).
-The law makes the temperature a little too strong at low supply.
+devices at 1.08 V (`signoff sim` of read_path at tt with vdd=1.08 and temp=-40,125): the transistors read
+1.429 ns at -40 C and 1.405 ns at 125 C, the model with the tt parameters 1.392 and 1.244 ns (2.6% and
+11.5% fast). The law makes the temperature too strong at low supply, where the read path hardly changes
+between -40 and 125 C.
 
 The model carries the records that transistors can't: flags and throughput with replay against the clock
-period and against a supply droop, around the controller (`make records`, doc/records). With the 20 MHz
-droop of the record, reads go late once the supply dips by 0.40 V at tt (0.25 V at ss); the controller then
-replays at most one flag in four reads and the delivered rate drops from 200 to 27 reads per microsecond,
-because every replay runs at half rate. At the deepest droops some reads settle after the window has closed
-and are delivered wrong (wrong words column), which marks the edge of what in-situ detection can cover.
-Against the clock period the delivered rate rises as the period shrinks until reads start to go late (below
-2.1 ns at tt and 3.3 ns at ss), and then collapses under the replays' cost, the same shape as the measured
-throughput against recovery overhead in section IV of the paper. A replay costs about 25 cycles, which is of
-no account at the rare droops that in-situ detection is meant for, but rules out running the macro past its
-access time on purpose.
+period and against a supply droop, around the controller (`make records`, doc/records, made from the two
+model bench runs of the table above). With the 20 MHz droop of the record, reads go late once the supply dips
+by 0.45 V at tt (0.25 V at ss); the controller then replays at most one flag in four reads and the delivered
+rate drops from 200 to 27 reads per microsecond, because every replay runs at half rate. At the deepest
+droops (0.55 V at tt, 0.35 V at ss) some reads settle after the window has closed and are delivered wrong
+(wrong words column), which marks the edge of what in-situ detection can cover. Against the clock period the
+delivered rate rises as the period shrinks until reads start to go late (below 1.90 ns at tt and 3.10 ns at
+ss), and then collapses under the replays' cost, the same shape as the measured throughput against recovery
+overhead in section IV of the paper. A replay costs about 25 cycles, which is of no account at the rare
+droops that in-situ detection is meant for, but rules out running the macro past its access time on purpose.
 
 ![Flags and delivered reads on the model](records/records.png)
 
@@ -292,8 +330,21 @@ Every row of both configurations in the sign-off run of the clean-clone CI run o
 
 ## Layout
 
-The drawn read slice is 3.81 um wide and 46.505 um tall (177.18 um2); sixteen abut under the array. The
-macro as a whole is not drawn.
+Each column is drawn as one block, bitslice: the write driver, rows 0 to 15 of the 8T cell and the read
+slice, 3.81 um wide and 99.055 um tall (377.4 um2, 23.6 um2 a bit). The macro as a whole is not drawn.
+
+| Block | Size | Pins |
+|---|---|---|
+| bitcell | 3.81 x 3.12 um | wwl on Metal2 and rwl on Metal3 across the cell, bitlines on Metal4, supplies on Metal5 |
+| slice_read | 3.81 x 46.505 um (177.18 um2) | lbl0 and lbl1 at the top, controls and outputs on Metal1, rails on Metal2 |
+| bitslice | 3.81 x 99.055 um (377.4 um2) | wordlines at both edges, wd at the top, controls and outputs over the slice |
+
+`make layout` also writes a LEF view of slice_read and of bitslice into build/layout (size, each pin on its
+metal, obstructions over the rest), and their configurations judge them. Row 0, at the far end of lbl0, is
+the slowest read of the column, and its read on the extracted column alone takes 0.61 ns from the wordline
+at half swing to the latch at ss (row row0_read).
+
+![bitslice](bitslice.png)
 
 ![slice_read](slice_read.png)
 

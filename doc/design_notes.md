@@ -272,7 +272,8 @@ have had to cross the slice's own 46.5 um.
 With lbl0 at the drawn column's load, the read path read about 1.19 ns at tt and 1.92 ns at ss (row 0 with
 9.6 fF on lbl0 in a copy of the read_path bench), 1% and 4% inside the access limits. Three changes won the
 time back, each measured on that copy at tt and ss:
-- Wordline: the row gates' N went from 0.6 to 1.2 um and the driver from 0.5/2.0 to 0.75/3.0 um, because
+- Wordline: the row gates' N went from 0.6 to 1.2 um and the driver from 0.5/2.0 to 0.75/3.0 um (its N later
+  to 1.5 um, see "Latch left set at fs"), because
   wlb fell through three minimum devices in series into the driver, and rwl_en's nand got a 5 um P for the
   added load. rwl_en to rwl0 went from 145 to 107 ps at tt, and the access from 1.187 to 1.138 ns.
 - Read port: the cell's read devices went from 0.4 to 0.6 um, then to 0.8 um once the column was drawn
@@ -316,3 +317,15 @@ read, each corner). Kit rules met on the way: the tie diffusion's minimum area, 
 contacts, Metal1 end caps and minimum area at contacts and vias, poly slivers where gate lines entered an
 off-centre pad, the P implants of mirrored rows (now run to the cell edge), and row 15 against the slice's
 N-well (a 0.1 um gap).
+
+## Latch left set at fs
+With the wider wordline driver and the 0.8 um read port, the checkerboard at fs read every row but the first
+two as all ones (232 wrong bits), while every other corner passed. The old row's wordline turns off through
+the row gate's enable P, which charges the driver's gate, and then the driver's N. With a 0.5 um enable P
+into a 3.75 um driver and a 0.75 um driver N, at fs (slow P) the old wordline fell 250 ps after the precharge
+had started. The precharge then fought the still-open read port, GBL rose only 104 ps before the latch reset
+ended, and the reset, which only acts while GBL is high, left sdl at 0.55 V, where the latch's hold brought it
+back to 1. The enable P is now 0.75 um (an extra device beside the nand3, whose other P devices only switch
+while the enable is low and went down to 0.15 um), and the driver N 1.5 um. GBL now rises 127 ps before the
+reset ends at fs; 104 and 107 ps failed and 110 ps passed (read_path copy with sdl, gbl and the reset saved,
+row 0 read after a read of 1). It cost 15 ps of access at tt and 24 ps at ss.
