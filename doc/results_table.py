@@ -1,7 +1,7 @@
-"""Results table of the datasheet from the sign-off reports of both configurations.
+"""Results table of the datasheet from the sign-off reports of the three configurations.
 
 Usage: python3 doc/results_table.py "RUN NAME" [DATASHEET]
-Reads build/signoff/rf16x16/report.json and build/signoff/slice_read/report.json and the rows'
+Reads build/signoff/NAME/report.json of rf16x16, slice_read and bitslice and the rows'
 descriptions from the configurations, and writes the table between the datasheet's result markers.
 """
 
@@ -17,23 +17,24 @@ END = "<!-- end of results -->"
 
 # where each bench's figures come from
 SOURCE = {
-    "checkerboard": "transistors, slice extracted",
-    "checkerboard_300mhz": "transistors, slice extracted",
-    "window": "transistors, slice extracted",
-    "read_path": "transistors, slice extracted",
-    "mismatch": "transistors, slice extracted",
-    "wake": "transistors, slice extracted",
-    "leakage": "transistors, slice extracted",
-    "energy": "transistors, slice extracted",
-    "entry": "transistors, slice extracted",
-    "replay": "transistors, slice extracted",
-    "model": "model against the read path, slice extracted",
+    "checkerboard": "transistors, column extracted",
+    "checkerboard_300mhz": "transistors, column extracted",
+    "window": "transistors, column extracted",
+    "read_path": "transistors, column extracted",
+    "mismatch": "transistors, column extracted",
+    "wake": "transistors, column extracted",
+    "leakage": "transistors, column extracted",
+    "energy": "transistors, column extracted",
+    "entry": "transistors, column extracted",
+    "replay": "transistors, column extracted",
+    "model": "model against the read path, column extracted",
     "controller_bench": "logic, around the model",
     "controller_reset": "logic",
     "controller_flow": "logic, routed",
     "clock_gen": "transistors, schematic block",
     "power_switch": "transistors, schematic block",
     "capture": "transistors, slice extracted",
+    "column": "transistors, column extracted",
 }
 
 
@@ -61,7 +62,8 @@ def report(name):
 
 def table(run):
     lines = ["| Row | What | Worst, with its limit and corner | Source | Status |", "|---|---|---|---|---|"]
-    for config, name in [("signoff/rf16x16.toml", "rf16x16"), ("signoff/slice_read.toml", "slice_read")]:
+    for config, name in [("signoff/rf16x16.toml", "rf16x16"), ("signoff/slice_read.toml", "slice_read"),
+                         ("signoff/bitslice.toml", "bitslice")]:
         described = rows(config)
         data = report(name)
         spec = data.get("checks", {}).get("spec")
@@ -90,7 +92,7 @@ def table(run):
         if not verdict:
             sys.exit(f"results table: {name} has no verdict")
         lines.append(f"| {name}: verdict | | {verdict} | | |")
-    return [f"Every row of both configurations in the sign-off run of {run}."] + [""] + lines
+    return [f"Every row of the three configurations in the sign-off run of {run}."] + [""] + lines
 
 
 def main():

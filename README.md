@@ -129,8 +129,10 @@ transistor macro at ss and ff (`flow/macro_pins.tcl`, generated).
 
 The model's read access time is the sum of the precharge pulse, the wordline delay, the bitline discharge
 (charge over read current) and the merge and latch delay, each scaled with supply and temperature by an
-alpha-power law. Bench model measures these parameters on the blocks in the sign-off run, runs the model with
-them and compares its access time with the read path on the extracted slice. The long records that transistors
+alpha-power law. Bench model measures these parameters on the blocks in the sign-off run, with the drawn
+column extracted, runs the model with them and compares its access time with the read path. The same run
+finds the main flip-flop's capture point and the shadow latch's close by bisection, and times ERR at its pin,
+so that the model flags a read with the figures of its own corner. The long records that transistors
 can't carry, flags and throughput with replay against clock period and supply droop at tt and ss, come from
 `make records` and are kept in `doc/records/`, failures included.
 

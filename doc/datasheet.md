@@ -199,8 +199,8 @@ read path with the extracted column and compares.
 
 | Parameter | tt (1.2 V, 27 C) | ss (1.08 V, 125 C) |
 |---|---|---|
-| t_pulse, CLK pin to wordline enable | 0.598 ns | 0.958 ns |
-| t_wordline, wordline enable to wordline | 0.117 ns | 0.185 ns |
+| t_pulse, CLK pin to wordline enable | 0.602 ns | 0.964 ns |
+| t_wordline, wordline enable to wordline | 0.127 ns | 0.200 ns |
 | C_lbl, local bitline | 19.03 fF | 19.24 fF |
 | I_read, read current less the keeper's | 159.4 uA | 86.8 uA |
 | bitline stage, C_lbl (V/2) / I_read | 0.072 ns | 0.120 ns |
@@ -211,12 +211,12 @@ read path with the extracted column and compares.
 | RDATA in the model, CLK falling to the slice output | 0.500 ns | 0.850 ns |
 | RDATA at the pin, CLK falling, later edge (not used by the model) | 0.849 ns | 1.414 ns |
 | ERR at the pin, CLK falling, later edge | 0.535 ns | 0.873 ns |
-| Model access time | 1.039 ns | 1.672 ns |
-| Read path on transistors, drawn column extracted | 1.111 ns | 1.784 ns |
-| Model error (row model_agreement at tt, limit 15%) | 6.4% | 6.3% |
+| Model access time | 1.053 ns | 1.693 ns |
+| Read path on transistors, drawn column extracted | 1.126 ns | 1.808 ns |
+| Model error (row model_agreement at tt, limit 15%) | 6.5% | 6.3% |
 
 Both columns are the model bench at its corner (`signoff sim signoff/rf16x16.toml model --corner tt`, and
-`--corner ss`), each about 3.8 CPU-minutes. The tt parameters are committed in `model/rf16x16_params.svh`
+`--corner ss`, the two runs of `make records` on the committed circuit), each about 3.8 CPU-minutes. The tt parameters are committed in `model/rf16x16_params.svh`
 for the logic benches (`make model-params`), and the sign-off run repeats the tt column. The ss capture
 point is close to the capture bench's 69 ps there, and the ERR times agree with the pin timing bench (0.804 to
 0.888 ns at ss). RDATA at the pin (1.223 ns for a rising and 1.414 ns for a falling bit at ss) agrees with
@@ -235,13 +235,13 @@ between -40 and 125 C.
 The model carries the records that transistors can't: flags and throughput with replay against the clock
 period and against a supply droop, around the controller (`make records`, doc/records, made from the two
 model bench runs of the table above). With the 20 MHz droop of the record, reads go late once the supply dips
-by 0.45 V at tt (0.25 V at ss); the controller then replays at most one flag in four reads and the delivered
+by 0.40 V at tt (0.25 V at ss); the controller then replays at most one flag in four reads and the delivered
 rate drops from 200 to 27 reads per microsecond, because every replay runs at half rate. At the deepest
 droops (0.55 V at tt, 0.35 V at ss) some reads settle after the window has closed and are delivered wrong
 (wrong words column), which marks the edge of what in-situ detection can cover. Against the clock period the
-delivered rate rises as the period shrinks until reads start to go late (below 1.90 ns at tt and 3.10 ns at
-ss), and then collapses under the replays' cost, the same shape as the measured throughput against recovery
-overhead in section IV of the paper. A replay costs about 25 cycles, which is of no account at the rare
+delivered rate rises as the period shrinks until reads start to go late (at 1.90 ns and below at tt and
+3.10 ns and below at ss), and then collapses under the replays' cost, the same shape as the measured
+throughput against recovery overhead in section IV of the paper. A replay costs about 25 cycles, which is of no account at the rare
 droops that in-situ detection is meant for, but rules out running the macro past its access time on purpose.
 
 ![Flags and delivered reads on the model](records/records.png)
