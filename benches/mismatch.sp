@@ -14,10 +14,10 @@ vsel8 sel8src 0 pwl(0 0 {t0+period+sel} 0 {t0+period+sel+tr} {vdd} {t0+2*period+
 .include inc/read_slice.inc
 .include inc/column_ic.inc
 
-.options method=gear gminsteps=0
-* Without gmin stepping the operating point goes straight to source stepping. At -40 C both gmin
-* methods failed first in most samples and cost about 6 s a run; the solution was the same to 1 mV
-* at every node (samples 1 at -40 and 125 C, outside the sign-off run).
+.options method=gear
+* Gmin stepping stays on. With the periphery behind the header, source stepping alone failed the
+* operating point of sample 5 at -40 C (timestep too small at clkb), and gmin stepping found it; the
+* 200 samples took 22 CPU-minutes.
 .save v(clk) v(clk_s) v(sdl_rst) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
 .param tstep=20p
 * The slack moved by 7 ps (0.2%) with the step halved to 10p, two samples at each temperature with the

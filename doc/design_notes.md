@@ -329,3 +329,9 @@ back to 1. The enable P is now 0.75 um (an extra device beside the nand3, whose 
 while the enable is low and went down to 0.15 um), and the driver N 1.5 um. GBL now rises 127 ps before the
 reset ends at fs; 104 and 107 ps failed and 110 ps passed (read_path copy with sdl, gbl and the reset saved,
 row 0 read after a read of 1). It cost 15 ps of access at tt and 24 ps at ss.
+
+## Mismatch operating point behind the header
+The first sign-off run with the periphery behind the header lost one of the 200 mismatch runs (ss, -40 C,
+sample 5): with gmin stepping switched off, source stepping did not find the operating point and the
+transient stopped at its first point. With gmin stepping on again, all 200 samples ran (0 escapes, least
+window slack 3.358 ns at -40 C, sample 11), at 22 CPU-minutes for the 200 (`signoff sim` of mismatch at ss).
