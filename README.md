@@ -139,15 +139,18 @@ can't carry, flags and throughput with replay against clock period and supply dr
 ## Results
 
 The results table of the datasheet lists every figure with the run that made it and whether it comes from
-the schematic, the extracted slice, the model or the logic. The sign-off run of commit 05c9796 (`.ci/run` in
-a clean clone with an empty HOME) ended `SIGNOFF PASS` for the macro and for the drawn slice, with every row
-met and the four planted faults caught, in 28:25.60 on 8 cores (11,814 s of CPU). Among its figures: read
-access 1.126 ns at tt and 1.819 ns at ss, the model within 4.47% of the extracted read path at tt, read
-energy 3.09 pJ, wake 18.66 ns at ss, power-down leakage 0.012 uA, mismatch slack at least 3.31 ns, and the
-controller routed with no violation and 0.115 ns of setup slack as its least slack at the slow corner.
+the extracted column, the extracted slice, a schematic block, the model or the logic. The sign-off run of
+commit 9ae2ba0 (`.ci/run` in a clean clone with an empty HOME) ended `SIGNOFF PASS` for the macro, the drawn
+slice and the drawn column, with every row met and the four planted faults caught, in 11:35 on 8 cores
+(4,643 s of CPU). Among its figures: read access 1.126 ns at tt and 1.808 ns at ss on row 0 of the extracted
+column, the model within 6.48% of the extracted read path at tt, read energy 3.30 pJ, wake 18.67 ns at ss,
+power-down leakage 0.014 uA, mismatch slack at least 3.36 ns, the shadow latch's measured close within 12 ps
+of the latest flagged read at every corner, and the controller routed with no violation and 0.115 ns of setup
+slack as its least slack at the slow corner. The record "Read access margin" (`doc/access_margin.md`) keeps
+the attempts made on the access time and what bounds it.
 
-The whole macro has 4,487 transistors (`make count`), under the 4,500 that keep the whole-macro runs inside
-their time limit.
+The whole macro has 4,535 transistors (`make count`), a little over the 4,500 of the plan's budget, and the
+whole-macro checkerboard still runs in about 5 minutes a corner.
 
 ## Running it
 
