@@ -335,3 +335,18 @@ The first sign-off run with the periphery behind the header lost one of the 200 
 sample 5): with gmin stepping switched off, source stepping did not find the operating point and the
 transient stopped at its first point. With gmin stepping on again, all 200 samples ran (0 escapes, least
 window slack 3.358 ns at -40 C, sample 11), at 22 CPU-minutes for the 200 (`signoff sim` of mismatch at ss).
+
+## Model bench parameters overridden
+The first step-check run of the model bench gave the same figures at half the step, because the deck
+rewriting put the bench's parameters before the deck's own `.param` lines, and ngspice keeps the last
+definition. The parameters now go after the netlist, and a test covers the order.
+
+## Model bitline deck on the drawn column
+With the extracted column in the bitline deck, the write driver could not hold the write bitlines against
+sixteen open cells in the operating point; both sat at 0.41 V and the read current came out near zero. The
+deck now drives the column's write bitlines from sources.
+
+## Shadow latch close sensitive to the step
+In the model bench's capture deck the shadow latch's close moved 2.3% between a 10 ps and a 5 ps step. The
+deck now runs at 5 ps, where halving the step moved it 0.13% (model bench at tt with `--at step=0.5`). Loop
+counters made with `let` were also lost each time a transient opened a new plot, so they are `set` variables.
