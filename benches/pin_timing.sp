@@ -154,72 +154,73 @@ ccks clk_s 0 258f
 cpch pch_b 0 80.2f
 crst sdl_rst 0 29f
 
-* Wordline loads: the gates of the row's read devices (16 of 0.4u) or write access devices (32 of
-* 0.3u) as one device each, and the wire of rf16x16. Bitlines: 16 access drains and the wire.
-xlr0 0 rwl0 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl0 rwl0 0 12.2f
-xlr1 0 rwl1 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl1 rwl1 0 12.2f
-xlr2 0 rwl2 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl2 rwl2 0 12.2f
-xlr3 0 rwl3 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl3 rwl3 0 12.2f
-xlr4 0 rwl4 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl4 rwl4 0 12.2f
-xlr5 0 rwl5 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl5 rwl5 0 12.2f
-xlr6 0 rwl6 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl6 rwl6 0 12.2f
-xlr7 0 rwl7 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl7 rwl7 0 12.2f
-xlr8 0 rwl8 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl8 rwl8 0 12.2f
-xlr9 0 rwl9 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl9 rwl9 0 12.2f
-xlr10 0 rwl10 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl10 rwl10 0 12.2f
-xlr11 0 rwl11 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl11 rwl11 0 12.2f
-xlr12 0 rwl12 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl12 rwl12 0 12.2f
-xlr13 0 rwl13 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl13 rwl13 0 12.2f
-xlr14 0 rwl14 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl14 rwl14 0 12.2f
-xlr15 0 rwl15 0 0 sg13_lv_nmos w=6.4u l=0.13u
-cw_rwl15 rwl15 0 12.2f
+* Wordline loads: the gates of the row's read devices (16 of 0.8u) or write access devices (32 of
+* 0.3u) as one device each, and the wire (the drawn column's 0.92 fF of rwl and 1.18 fF of wwl a column,
+* from its extraction, and 1 fF from the decoder). Bitlines: 16 access drains and the wire.
+xlr0 0 rwl0 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl0 rwl0 0 15.7f
+xlr1 0 rwl1 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl1 rwl1 0 15.7f
+xlr2 0 rwl2 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl2 rwl2 0 15.7f
+xlr3 0 rwl3 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl3 rwl3 0 15.7f
+xlr4 0 rwl4 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl4 rwl4 0 15.7f
+xlr5 0 rwl5 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl5 rwl5 0 15.7f
+xlr6 0 rwl6 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl6 rwl6 0 15.7f
+xlr7 0 rwl7 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl7 rwl7 0 15.7f
+xlr8 0 rwl8 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl8 rwl8 0 15.7f
+xlr9 0 rwl9 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl9 rwl9 0 15.7f
+xlr10 0 rwl10 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl10 rwl10 0 15.7f
+xlr11 0 rwl11 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl11 rwl11 0 15.7f
+xlr12 0 rwl12 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl12 rwl12 0 15.7f
+xlr13 0 rwl13 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl13 rwl13 0 15.7f
+xlr14 0 rwl14 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl14 rwl14 0 15.7f
+xlr15 0 rwl15 0 0 sg13_lv_nmos w=12.8u l=0.13u
+cw_rwl15 rwl15 0 15.7f
 xlw0 0 wwl0 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl0 wwl0 0 12.2f
+cw_wwl0 wwl0 0 19.9f
 xlw1 0 wwl1 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl1 wwl1 0 12.2f
+cw_wwl1 wwl1 0 19.9f
 xlw2 0 wwl2 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl2 wwl2 0 12.2f
+cw_wwl2 wwl2 0 19.9f
 xlw3 0 wwl3 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl3 wwl3 0 12.2f
+cw_wwl3 wwl3 0 19.9f
 xlw4 0 wwl4 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl4 wwl4 0 12.2f
+cw_wwl4 wwl4 0 19.9f
 xlw5 0 wwl5 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl5 wwl5 0 12.2f
+cw_wwl5 wwl5 0 19.9f
 xlw6 0 wwl6 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl6 wwl6 0 12.2f
+cw_wwl6 wwl6 0 19.9f
 xlw7 0 wwl7 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl7 wwl7 0 12.2f
+cw_wwl7 wwl7 0 19.9f
 xlw8 0 wwl8 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl8 wwl8 0 12.2f
+cw_wwl8 wwl8 0 19.9f
 xlw9 0 wwl9 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl9 wwl9 0 12.2f
+cw_wwl9 wwl9 0 19.9f
 xlw10 0 wwl10 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl10 wwl10 0 12.2f
+cw_wwl10 wwl10 0 19.9f
 xlw11 0 wwl11 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl11 wwl11 0 12.2f
+cw_wwl11 wwl11 0 19.9f
 xlw12 0 wwl12 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl12 wwl12 0 12.2f
+cw_wwl12 wwl12 0 19.9f
 xlw13 0 wwl13 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl13 wwl13 0 12.2f
+cw_wwl13 wwl13 0 19.9f
 xlw14 0 wwl14 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl14 wwl14 0 12.2f
+cw_wwl14 wwl14 0 19.9f
 xlw15 0 wwl15 0 0 sg13_lv_nmos w=9.6u l=0.13u
-cw_wwl15 wwl15 0 12.2f
+cw_wwl15 wwl15 0 19.9f
 cwbl0 wbl0 0 15f
 cwblb0 wblb0 0 15f
 cwbl1 wbl1 0 15f

@@ -27,6 +27,7 @@ xphi3 phb3 ph3 vddp vss inv wn={pn} wp={pp}
 * row gates, the enable on the device next to the output since it arrives last, and wordline drivers
 * The enable's P gets an extra device in parallel (ge), because the enable falling at the clock edge is what
 * turns the old row off; the predecode P devices only ever switch while the enable is low.
+* The defaults keep the write decoder's enable P at the 0.5u it always had.
 * the row gate and driver sizes come from the decoder that places them
 xrow0 wl_en pl0 ph0 wlb0 vddp vss nand3 wn={gn} wp={gp}
 xrowe0 wlb0 wl_en vddp vddp sg13_lv_pmos w={ge} l=0.13u

@@ -37,7 +37,7 @@ xen reni clk_r rst en enb vddp vss dffr
 
 * each RWL drives 16 read devices of 0.8u and 15 fF of drawn wire, ~30 fF; a wide P for the rising edge that times the read
 * Predecode inverters 0.9/1.2u for four row gates of 1.35u each, N-heavy because the old row's predecode
-* must fall 100 ps before rwl_en rises (106 ps at ff, 0.6u N gave 99 ps). Row gates with 1.2u N, because wlb falls
+* must fall 100 ps before rwl_en rises (107 ps at ff on the read path, 0.6u N gave 99 ps). Row gates with 1.2u N, because wlb falls
 * through three in series into the 4.5u driver; at 0.6u (and a 2.0u driver P) rwl_en to rwl took 145 ps
 * at tt, against about 120 ps now.
 * The old row must be off early in the precharge pulse, because the latch reset only acts once GBL is high

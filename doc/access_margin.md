@@ -14,8 +14,8 @@ that aim and what bounds the result.
 | 3b | the same with the read port at 0.8 um and the cell redrawn 0.2 um taller | 1.111 | 1.784 | 7.5% | 10.8% |
 | 3c | 3b with the old wordline turned off sooner (0.75 um enable P, 1.5 um driver N) | 1.126 | 1.808 | 6.2% | 9.6% |
 
-Steps 1 and 2 ran on a copy of the read_path bench with 9.6 fF on lbl0 and the schematic column, and
-steps 3a to 3c on the read_path bench itself with the extracted column. Step 3b read 1.108 ns at tt and
+Steps 1 and 2 ran on a copy of the read_path bench with 9.6 fF on lbl0 and the schematic column, step 3a
+on a copy with the extracted column behind the header, and steps 3b and 3c on the read_path bench itself. Step 3b read 1.108 ns at tt and
 1.782 ns at ss with the step halved (5 ps). Step 3c is the circuit that is signed off. It gave back 15 ps at
 tt and 24 ps at ss, because 3b failed the checkerboard at fs: its old wordline fell so late that the latch
 reset ended before GBL was high again (design notes, "Latch left set at fs").

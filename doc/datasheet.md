@@ -103,6 +103,13 @@ The write address and data have long holds because they are registered on the ga
 comes later than CLK. The generated file `flow/macro_pins.tcl` carries these figures into the controller's
 constraints.
 
+These figures were measured on the macro before the column was drawn and before the read decoder and
+wordline drivers were resized, and the bisection (about 2.3 CPU-hours) was not run again. The input
+flip-flops, the write path and the output path did not change, and the replay run of the current macro at ss
+gives RDATA 1.233 to 1.457 ns and ERR 0.806 to 0.891 ns after CLK falls, close to the table. That run
+gives 35.6 fF on the CLK pin. The nand that makes rwl_en now puts a 5 um P on the clock pin, against 3 um
+when the table was measured, so the table's pin load is low by about that much.
+
 ## Replay controller
 
 `replay_ctrl` runs on the core clock and drives every macro pin, including CLK. Requests enter a two-entry

@@ -327,7 +327,7 @@ had started. The precharge then fought the still-open read port, GBL rose only 1
 ended, and the reset, which only acts while GBL is high, left sdl at 0.55 V, where the latch's hold brought it
 back to 1. The enable P is now 0.75 um (an extra device beside the nand3, whose other P devices only switch
 while the enable is low and went down to 0.15 um), and the driver N 1.5 um. GBL now rises 127 ps before the
-reset ends at fs; 104 and 107 ps failed and 110 ps passed (read_path copy with sdl, gbl and the reset saved,
+reset ends at fs; 104 and 107 ps failed and 109 ps passed (read_path copy with sdl, gbl and the reset saved,
 row 0 read after a read of 1). It cost 15 ps of access at tt and 24 ps at ss.
 
 ## Mismatch operating point behind the header
