@@ -10,6 +10,7 @@ vclk clksrc 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period})
 * decoder's does. Both start low, so the local bitlines start precharged.
 .param sel=300p
 vsel0 sel0src 0 pwl(0 0 {t0+sel} 0 {t0+sel+tr} {vdd} {t0+period+sel} {vdd} {t0+period+sel+tr} 0)
+vsel1 sel1src 0 0
 vsel8 sel8src 0 pwl(0 0 {t0+period+sel} 0 {t0+period+sel+tr} {vdd} {t0+2*period+sel} {vdd} {t0+2*period+sel+tr} 0)
 .include inc/read_slice.inc
 .include inc/column_ic.inc

@@ -16,6 +16,7 @@ vclk clksrc 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+half} {vdd} {t0+half+tr} 0
 * own edge. A select arrives 300 ps after its edge, inside the wordline enable's low pulse.
 vsel0 sel0src 0 pwl(0 0 {t0+sel} 0 {t0+sel+tr} {vdd}
 + {t0+2*half+sel} {vdd} {t0+2*half+sel+tr} 0 {t0+2*half+dcal} 0 {t0+2*half+dcal+tr} {vdd})
+vsel1 sel1src 0 0
 vsel8 sel8src 0 0
 .include inc/read_slice.inc
 .include inc/column_ic.inc
