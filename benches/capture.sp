@@ -29,11 +29,11 @@ xdclk clk_in clk vddp 0 inv wn=2.0u wp=4.0u
 xcg clk 0 clk_r clk_w clk_d pch_d rst_d rwl_en wwl_en vddp 0 clock_gen
 
 * The other 15 slices as lumped pin loads, from the pin figures this bench prints for the extracted slice
-* at tt (clk_s 15.0 fF, pch_b 4.0 fF, sdl_rst 0.8 fF), plus the macro's 16.2 fF of wire on each. The error
+* at tt (clk_s 15.0 fF, pch_b 4.3 fF, sdl_rst 1.1 fF), plus the macro's 16.2 fF of wire on each. The error
 * register's clock pin (about 2 fF, the estimate of the clock_gen bench) is left out.
 ccks clk_d 0 241.2f
-cpch pch_d 0 76.2f
-crst rst_d 0 28.2f
+cpch pch_d 0 80.3f
+crst rst_d 0 32.4f
 * the generator's other outputs, lumped at the totals of the clock_gen bench
 cclkr clk_r 0 16f
 cclkw clk_w 0 48f

@@ -59,8 +59,8 @@ xerr vss clk_s vss qerr qerrb vddp vss dffr
 cclkspins clk_s vss 240f
 cclks clk_s vss 16f
 
-* pch_b load: 16 slice pins of 4.0 fF (the drawn slice, extracted, at tt), as six real 0.6u gates and
-* 59 fF, and 16 fF of wire
+* pch_b load: 16 slice pins of 4.3 fF (the drawn slice, extracted, at tt), as six real 0.6u gates and
+* 63 fF, and 16 fF of wire
 .subckt pchload g vddp
 xp0 vddp g vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xp1 vddp g vddp vddp sg13_lv_pmos w=0.6u l=0.13u
@@ -68,19 +68,19 @@ xp2 vddp g vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 .ends pchload
 xpl0 pch_b vddp pchload
 xpl1 pch_b vddp pchload
-cpchpins pch_b vss 59f
+cpchpins pch_b vss 63f
 cpch pch_b vss 16f
 
-* sdl_rst load: 16 slice pins of 0.8 fF (the drawn slice, extracted, at tt), as four real 0.7u gates and
-* 10 fF, and 16 fF of wire
+* sdl_rst load: 16 slice pins of 1.1 fF (the drawn slice, extracted, at tt), as four real 1.0u gates and
+* 13 fF, and 16 fF of wire
 .subckt rstload g vss
-xn0 vss g vss vss sg13_lv_nmos w=0.7u l=0.13u
+xn0 vss g vss vss sg13_lv_nmos w=1.0u l=0.13u
 .ends rstload
 xsl0 sdl_rst vss rstload
 xsl1 sdl_rst vss rstload
 xsl2 sdl_rst vss rstload
 xsl3 sdl_rst vss rstload
-csdlpins sdl_rst vss 10f
+csdlpins sdl_rst vss 13f
 csdl sdl_rst vss 16f
 
 * rwl_en and wwl_en loads: 16 row nand3 inputs each (4 real, 12 as 2.3 fF on the write side and 3.7 fF

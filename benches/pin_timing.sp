@@ -148,11 +148,11 @@ xwr14 wd14 wbl14 wblb14 vddp 0 write_driver
 xwr15 wd15 wbl15 wblb15 vddp 0 write_driver
 
 * The slices as lumped loads on the slice-wide controls: 16 pin figures of the extracted slice from the
-* capture bench at tt (clk_s 15.0 fF, pch_b 4.0 fF, sdl_rst 0.8 fF), the error register's clock
+* capture bench at tt (clk_s 15.0 fF, pch_b 4.3 fF, sdl_rst 1.1 fF), the error register's clock
 * inverter, and the 16.2 fF of wire of rf16x16 on each.
 ccks clk_s 0 258f
-cpch pch_b 0 80.2f
-crst sdl_rst 0 29f
+cpch pch_b 0 84.5f
+crst sdl_rst 0 33.5f
 
 * Wordline loads: the gates of the row's read devices (16 of 0.8u) or write access devices (32 of
 * 0.3u) as one device each, and the wire (the drawn column's 0.92 fF of rwl and 1.18 fF of wwl a column,

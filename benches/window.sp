@@ -157,11 +157,20 @@ while $pass lt 7
   alter @vsel0[pwl] = [ $selpw ]
   tran $tstep $&stop
 
+  * A read that starts too late is cut by the next precharge and latch reset and never sets the latch;
+  * it counts as a lost read.
   if $pass lt 6
-    meas tran bis_settle when v($latch)=$vh rise=1 from=$t0
-    meas tran bis_close when v(clk_s)=$vh rise=1 from=$second
+    let x = $t0 + $hs
+    set after = "$&x"
+    meas tran bis_peak max v($latch) from=$after
     meas tran bis_flag find v(flag) at=$sample
-    let x = bis_close - bis_settle
+    if bis_peak gt $vh
+      meas tran bis_settle when v($latch)=$vh rise=1 from=$t0
+      meas tran bis_close when v(clk_s)=$vh rise=1 from=$second
+      let x = bis_close - bis_settle
+    else
+      let x = 1
+    end
     if bis_flag gt $vh
       set lo = $d
       if x lt $hold

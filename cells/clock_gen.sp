@@ -51,7 +51,7 @@ xrwl clk d7 rwl_en vddp vss nand2 wn=3.0u wp=5.0u
 * latch reset pulse, high from d1 falling to d6 rising
 * It ends a stage before rwl_en rises at every corner (hence the wide N), and its wide P gives it a sharp
 * rise, which the latch needs at cold ss with mismatch. It starts about 100 ps after clk_s
-* has closed the shadow latches. The NOR drives the 16 reset gates of 0.7u and wire, about 30 fF.
+* has closed the shadow latches. The NOR drives the 16 reset gates of 1.0u and wire, about 34 fF.
 xsdl d1 d6 sdl_rst vddp vss nor2 wn=1.2u wp=3.2u
 
 * write wordline enable, high from d8 rising to clk falling

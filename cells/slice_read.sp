@@ -22,20 +22,21 @@ xnm1 nm lbl1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * global bitline
 * precharge close to the pull-down so gbl rises while nd is still falling
 xngbl gbl nd vss vss sg13_lv_nmos w=0.6u l=0.13u
-* 1.0u: the drawn gbl carries about 10 fF, and 0.6u left it short of 95% at the end of the precharge pulse
-* at ss and fs
-xpgbl gbl pch_b vddp vddp sg13_lv_pmos w=1.0u l=0.13u
+* 1.3u: after a read of 1, gbl must come back early in the latch reset pulse, since the reset only acts
+* while gbl is high. At fs (slow P) 1.0u left it high for only the last 113 ps of the pulse.
+xpgbl gbl pch_b vddp vddp sg13_lv_pmos w=1.3u l=0.13u
 xkgbl gbl sdl vddp vddp sg13_lv_pmos w=0.15u l=0.3u
 
 * set-dominant latch
 * The reset device sits under the gbl device, so reset only acts while gbl is high.
 * The hold pull-up is weak and unswitched, so one reset device a bit overpowers it.
-* Reset stack 0.7u: at ss gbl is high only late in the reset pulse, and sdl must still
-* fall well past the sdlb trip (which mismatch moves) before sdl_rst ends.
+* Reset stack 1.0u: after a read of 1, gbl is high only for the last 130 to 350 ps of the reset pulse
+* (fs to ss), and sdl must fall well past the sdlb trip (which mismatch moves) before sdl_rst ends.
+* At 0.7u, sdl was still at 0.3 to 0.7 V then in some mismatch samples, and the hold restored the 1.
 xpset sdl gbl vddp vddp sg13_lv_pmos w=0.8u l=0.13u
 xphold sdl sdlb vddp vddp sg13_lv_pmos w=0.15u l=0.4u
-xngate sdl gbl sn vss sg13_lv_nmos w=0.7u l=0.13u
-xnrst sn sdl_rst vss vss sg13_lv_nmos w=0.7u l=0.13u
+xngate sdl gbl sn vss sg13_lv_nmos w=1.0u l=0.13u
+xnrst sn sdl_rst vss vss sg13_lv_nmos w=1.0u l=0.13u
 xnhold sn sdlb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpsdlb sdlb sdl vddp vddp sg13_lv_pmos w=0.3u l=0.13u
 xnsdlb sdlb sdl vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -59,7 +60,7 @@ xnckd ckd ckx vss vss sg13_lv_nmos w=0.15u l=0.13u
 * stack on ckd that keeps pulling mb down for two small stages after the pin's edge, which brings the
 * capture point of the drawn slice into 20 to 80 ps (design notes, "Capture point of the extracted slice").
 * 0.26u sits between the ends of the band: 0.23u captured 82.7 ps before the edge at sf, and at fs the
-* capture point falls as the stack widens (22.6 ps at 0.26u).
+* capture point falls as the stack widens (21.7 ps at 0.26u).
 * The clocked N sits at the bottom to keep mn discharged while open.
 * The P stack is 0.29u (the widest that keeps the narrow devices' drawn pitch), so that mb comes back up
 * within the short cycles of the window sweep after sdl is reset; at 0.15u mb still sat at 0.5 V at the

@@ -6,7 +6,8 @@ specification, the locked limits and the plan, and a second review of the plan a
 S1 to S4. Each finding below has its failing case, its severity, the fix and the test or
 run that covers it. Findings F1 to F4 come from a review of the first landed schematic
 macro, and G1 to G4 from a review of the drawn slice, the model and the controller, with its
-lesser findings after them. Every finding's part is built now.
+lesser findings after them, and H1 from a mismatch run with the drawn column's loads. Every
+finding's part is built now.
 
 .. list-table::
    :header-rows: 1
@@ -218,4 +219,9 @@ lesser findings after them. Every finding's part is built now.
        fastest clock at which the ramp fits. The first read starts from precharged bitlines. The
        noise margin of the slave and the latch against the kicks is stated in the datasheet.
      - Row wake_ramp at every corner, and the datasheet's wake and noise-margin figures.
-
+   * - H1
+     - Read-path benches lumped other columns light; with real loads, a 0 read after a 1
+       returned 1 unflagged under mismatch.
+     - fatal
+     - Wider latch reset and gbl precharge.
+     - same_bitline_escapes rows, mismatch_escapes.

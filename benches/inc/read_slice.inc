@@ -31,19 +31,19 @@ xlenp vddp rwl_en vddp vddp sg13_lv_pmos w=9.75u l=0.13u
 
 * the other columns: read devices on rows 0, 1 and 8, precharge, reset and clock inputs
 * Each net gets the summed gates of the 15 slices and a capacitor that brings the charge over a full swing
-* to 15 times that of one extracted column at ss and -40 C (clk_s 15.7 fF, pch_b 4.2 fF, sdl_rst 1.4 fF,
+* to 15 times that of one extracted column at ss and -40 C (clk_s 14.4 fF, pch_b 4.4 fF, sdl_rst 1.9 fF,
 * a wordline 2.4 fF with its cell holding 1). Most of clk_s's is the slice's own wiring and its coupling to
 * ckb, which switches the other way.
 xlr0 0 rwl0 0 0 sg13_lv_nmos w=12u l=0.13u
 xlr1 0 rwl1 0 0 sg13_lv_nmos w=12u l=0.13u
 xlr8 0 rwl8 0 0 sg13_lv_nmos w=12u l=0.13u
-xlpch vddp pch_b vddp vddp sg13_lv_pmos w=39u l=0.13u
-cl_pch pch_b 0 12.5f
-xlrst 0 sdl_rst 0 0 sg13_lv_nmos w=10.5u l=0.13u
-cl_rst sdl_rst 0 3.7f
+xlpch vddp pch_b vddp vddp sg13_lv_pmos w=43.5u l=0.13u
+cl_pch pch_b 0 10.3f
+xlrst 0 sdl_rst 0 0 sg13_lv_nmos w=15u l=0.13u
+cl_rst sdl_rst 0 4.6f
 xlckn 0 clk_s 0 0 sg13_lv_nmos w=19.5u l=0.13u
 xlckp vddp clk_s vddp vddp sg13_lv_pmos w=23.85u l=0.13u
-cl_ck clk_s 0 172f
+cl_ck clk_s 0 153f
 
 xet err0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk_s rst err_b vddp 0 error_tree
 

@@ -17,10 +17,10 @@ xdclk clk_in clk vdd 0 inv wn=2.0u wp=4.0u
 * clock_gen makes clk_s, pch_b and sdl_rst, so the pulses stretch with the corner as in the macro
 xcg clk 0 clk_r clk_w clk_s pch_b sdl_rst rwl_en wwl_en vdd 0 clock_gen
 
-* the other 15 slices and the wire, at the extracted slice's pin figures (15.0, 4.0 and 0.8 fF)
+* the other 15 slices and the wire, at the extracted slice's pin figures (15.0, 4.3 and 1.1 fF)
 ccks clk_s 0 241.2f
-cpch pch_b 0 76.2f
-crst sdl_rst 0 28.2f
+cpch pch_b 0 80.3f
+crst sdl_rst 0 32.4f
 * the generator's other outputs, at the totals of the clock_gen bench
 cclkr clk_r 0 16f
 cclkw clk_w 0 48f

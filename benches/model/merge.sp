@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vpchsrc pchsrc 0 pwl(0 {vdd} 2.3n {vdd} 2.35n 0)
 vrstsrc rstsrc 0 pwl(0 0 2.2n 0 2.25n {vdd})
 vckssrc ckssrc 0 pwl(0 0 1.5n 0 1.55n {vdd} 2.0n {vdd} 2.05n 0 5.0n 0 5.05n {vdd})
-* drivers sized as clock_gen's for one slice's pins (15, 4 and 0.8 fF), so the edges are as steep as in the macro
+* drivers sized as clock_gen's for one slice's pins (15, 4.3 and 1.1 fF), so the edges are as steep as in the macro
 xdpch pchsrc pch_b vdd 0 inv wn=2u wp=4u
 xdrst rstsrc sdl_rst vdd 0 inv wn=1u wp=2u
 xdcks ckssrc clk_s vdd 0 inv wn=2u wp=4u

@@ -58,10 +58,10 @@ xr8c15 wwlld vdd 0 rwl8 vdd vdd 0 bitcell
 cw_rwl0 rwl0 0 12.2f
 cw_rwl8 rwl8 0 12.2f
 
-* slice pins of the drawn slice at tt (15.0, 4.0 and 0.8 fF each) for 16 slices and wire
+* slice pins of the drawn slice at tt (15.0, 4.3 and 1.1 fF each) for 16 slices and wire
 cclks clk_s 0 256.2f
-cpch pch_b 0 80.2f
-crst sdl_rst 0 29.0f
+cpch pch_b 0 84.5f
+crst sdl_rst 0 33.5f
 
 * Error register: bit 0's error input is low at the falling edge at 3.5 ns, high at 8.5 ns and low again
 * at 13.5 ns, from a minimum inverter; the other bits stay low. ERR comes out

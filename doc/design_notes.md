@@ -350,3 +350,48 @@ deck now drives the column's write bitlines from sources.
 In the model bench's capture deck the shadow latch's close moved 2.3% between a 10 ps and a 5 ps step. The
 deck now runs at 5 ps, where halving the step moved it 0.13% (model bench at tt with `--at step=0.5`). Loop
 counters made with `let` were also lost each time a transient opened a new plot, so they are `set` variables.
+
+## Latch left set after a read of 1 under mismatch
+The window and mismatch benches stood in for the other fifteen columns with their schematic input
+devices, which put less than a third of the extracted column's charge on clk_s and two thirds on pch_b
+(pin-charge deck at ss and -40 C, outside the sign-off run). With each net loaded as fifteen extracted
+columns, mismatch at ss, 1.08 V and -40 C read the 0 after a 1 as 1 with ERR low in 3 of 100 samples, and
+so did the new bench mismatch_same_bitline (row 1's 1, then row 0's 0, both on lbl0); at 125 C every read
+was right. The latch reset acts only while gbl is high, and gbl returns only once lbl0 is precharged again
+and the merge NAND has fallen. In the failing samples sdl was still at 0.33 to 0.37 V with sdlb near 0
+when sdl_rst ended, so the hold pull-up restored the 1, and the flip-flop and the shadow latch both took
+it. The same bench failed 21 of 100 samples at fs (gbl high for only the last 113 ps of a 218 ps reset,
+sdl at a median 0.50 V at its end) and 1 of 100 at tt.
+
+Tried on the extracted netlists with their widths edited, 100 samples at ss and at fs (`signoff sim` runs
+rerun by hand):
+- a longer hold pull-up (0.8 um) or a wider sdlb P (0.6 um): under 0.03 V less on sdl at fs.
+- the reset ended later by a weaker NOR pull-down (0.6 um): rwl_en came 10 ps earlier through the lighter
+  chain taps and the predecode guard failed at ff.
+- the reset from a NAND of ck and d5 and an inverter, with sharp edges: without the NOR's load the chain
+  ran 50 to 100 ps faster and the ordering failed at tt, ff and fs.
+- a wider row-gate enable P (1.2 um), turning the old wordline off sooner: 23 ps more access at tt, 35 ps
+  at ss.
+- the reset NOR with d6 on its outer P, so its rise is sharper: sdl at fs 0.08 V lower. With the two
+  changes below it put the window sweep's read 50 ps before the capture edge on the main flip-flop's
+  metastable point at ss (next note), so it was not kept.
+
+The reset stack went from 0.7 to 1.0 um and the gbl precharge from 1.0 to 1.3 um, both drawn. On the drawn
+column, 100 samples each, sdl at the end of the reset is at most 0.056 V at ss and -40 C (0.37 V before),
+0.047 V at 125 C, and 0.309 V at fs (median 0.139 V, against 0.75 and 0.50 V before), with no escape.
+The benches that lump the slices' pins follow the new slice: pch_b 4.3 and sdl_rst 1.1 fF a slice at tt
+(capture bench). The drawn slice's capture point moved to 77.1 ps at sf and 21.7 ps at fs (76.0 and 22.6
+ps before), 2.9 and 1.7 ps inside the 20 to 80 ps band (capture bench at sf and fs). At ff the window
+bench's bisection then placed one read so late that the next precharge
+cut it and the latch never set, and the bench failed on the missing measure; such a read now counts as
+lost, as a read that sets too late does.
+
+## Main flip-flop slow to resolve at ss
+With the macro's clk_s load in the window bench, clk_s falls at the slice over about 250 ps at ss and ckb
+reaches half swing 300 ps after it. A read settling 38 ps before the capture edge then left the master's
+mb at 0.6 V and q at 0.6 V for over a nanosecond, so q was undecided when the window closed and the read
+counted as captured wrong and unflagged (window sweep at ss with the reset NOR change above). qb, which drives
+RDATA, stayed a full 0. The hold loop of minimum stacked devices has little gain near 0.6 V at 1.08 V. The
+same read placed 37.8 and 39.2 ps before the edge, with one of the two slice changes each, was captured as
+1. The window rows hold on the final circuit, but a read that lands within about a picosecond of the capture
+point at ss can leave q undecided at the close.
