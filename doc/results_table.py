@@ -22,6 +22,7 @@ SOURCE = {
     "window": "transistors, column extracted",
     "read_path": "transistors, column extracted",
     "mismatch": "transistors, column extracted",
+    "mismatch_same_bitline": "transistors, column extracted",
     "wake": "transistors, column extracted",
     "leakage": "transistors, column extracted",
     "energy": "transistors, column extracted",

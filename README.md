@@ -140,14 +140,15 @@ can't carry, flags and throughput with replay against clock period and supply dr
 
 The results table of the datasheet lists every figure with the run that made it and whether it comes from
 the extracted column, the extracted slice, a schematic block, the model or the logic. The sign-off run of
-commit 9ae2ba0 (`.ci/run` in a clean clone with an empty HOME) ended `SIGNOFF PASS` for the macro, the drawn
-slice and the drawn column, with every row met and the four planted faults caught, in 11:35 on 8 cores
-(4,643 s of CPU). Among its figures: read access 1.126 ns at tt and 1.808 ns at ss on row 0 of the extracted
-column, the model within 6.48% of the extracted read path at tt, read energy 3.30 pJ, wake 18.67 ns at ss,
-power-down leakage 0.014 uA, mismatch slack at least 3.36 ns, the shadow latch's measured close within 12 ps
-of the latest flagged read at every corner, and the controller routed with no violation and 0.115 ns of setup
-slack as its least slack at the slow corner. The record "Read access margin" (`doc/access_margin.md`) keeps
-the attempts made on the access time and what bounds it.
+commit 5026224 (`.ci/run` in a clean clone with an empty HOME) ended `SIGNOFF PASS` for the macro, the drawn
+slice and the drawn column, with every row met and the four planted faults caught, in 18:50 on 8 cores
+(8,517 s of CPU). Among its figures: read access 1.129 ns at tt and 1.813 ns at ss on row 0 of the extracted
+column, the model within 6.58% of the extracted read path at tt, read energy 3.35 pJ, wake 18.67 ns at ss,
+power-down leakage 0.014 uA, mismatch slack at least 3.34 ns, no escape in 300 mismatch samples of a 0 read
+right after a 1 on the same local bitline (ss at both temperature ends, and fs), the shadow latch's measured
+close within 20 ps of the latest flagged read at every corner, and the controller routed with no violation
+and 0.115 ns of setup slack as its least slack at the slow corner. The record "Read access margin"
+(`doc/access_margin.md`) keeps the attempts made on the access time and what bounds it.
 
 The whole macro has 4,535 transistors (`make count`), a little over the 4,500 of the plan's budget, and the
 whole-macro checkerboard still runs in about 5 minutes a corner.

@@ -377,11 +377,13 @@ rerun by hand):
   metastable point at ss (next note), so it was not kept.
 
 The reset stack went from 0.7 to 1.0 um and the gbl precharge from 1.0 to 1.3 um, both drawn. On the drawn
-column, 100 samples each, sdl at the end of the reset is at most 0.056 V at ss and -40 C (0.37 V before),
+column, 100 samples each (`signoff sim` of mismatch_same_bitline at ss and fs, rerun by hand with the latch
+nodes saved), sdl at the end of the reset is at most 0.056 V at ss and -40 C (0.37 V before),
 0.047 V at 125 C, and 0.309 V at fs (median 0.139 V, against 0.75 and 0.50 V before), with no escape.
 The benches that lump the slices' pins follow the new slice: pch_b 4.3 and sdl_rst 1.1 fF a slice at tt
-(capture bench). The drawn slice's capture point moved to 77.1 ps at sf and 21.7 ps at fs (76.0 and 22.6
-ps before), 2.9 and 1.7 ps inside the 20 to 80 ps band (capture bench at sf and fs). At ff the window
+(capture bench). The drawn slice's capture point is 77.1 ps at sf and 21.7 ps at fs (77.0 and 21.6 ps in
+the sign-off run of commit 9ae2ba0), 2.9 and 1.7 ps inside the 20 to 80 ps band (sign-off run of commit
+5026224). At ff the window
 bench's bisection then placed one read so late that the next precharge
 cut it and the latch never set, and the bench failed on the missing measure; such a read now counts as
 lost, as a read that sets too late does.
