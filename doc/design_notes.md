@@ -383,10 +383,12 @@ nodes saved), sdl at the end of the reset is at most 0.056 V at ss and -40 C (0.
 The benches that lump the slices' pins follow the new slice: pch_b 4.3 and sdl_rst 1.1 fF a slice at tt
 (capture bench). The drawn slice's capture point is 77.1 ps at sf and 21.7 ps at fs (77.0 and 21.6 ps in
 the sign-off run of commit 9ae2ba0), 2.9 and 1.7 ps inside the 20 to 80 ps band (sign-off run of commit
-5026224). At ff the window
-bench's bisection then placed one read so late that the next precharge
-cut it and the latch never set, and the bench failed on the missing measure; such a read now counts as
-lost, as a read that sets too late does.
+5026224). The shadow latch's close came 11 to 20 ps earlier: 11.9 and 11.2 ps after the slice clock's rise at
+tt and ss in the model bench (22.4 and 31.1 ps before), and -11.1 ps at ss in the window bench (-31.4 ps with
+the old slice and the same loads). The window rows and the mismatch slack (at least 3.34 ns) hold; the
+cause was not traced. At ff the window bench's bisection then placed one read so late that the next
+precharge cut it and the latch never set, and the bench failed on the missing measure; such a read now
+counts as lost, as a read that sets too late does.
 
 ## Main flip-flop slow to resolve at ss
 With the macro's clk_s load in the window bench, clk_s falls at the slice over about 250 ps at ss and ckb
