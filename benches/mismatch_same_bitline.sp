@@ -1,4 +1,4 @@
-* mismatch_same_bitline: a read of a 1 on row 1, then a read of the 0 on row 0 under its six leaking 1s, both on lbl0
+* mismatch_same_bitline: a read of a 1 on row 1, then a read of the 0 on row 0 under the seven leaking 1s of rows 1 to 7, both on lbl0
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .include ../cells/bitslice.sp
 
@@ -35,6 +35,7 @@ vsel8 sel8src 0 0
 
 .options method=gear
 .save v(clk) v(clk_s) v(sdl_rst) v(xcol.xrd.sdl) v(xcol.xrd.q) v(flag) v(vdd)
+* the step of bench mismatch, whose figures moved by under 0.2% at half of it
 .param tstep=20p
 .tran {tstep} {t0+3*period+0.3n}
 

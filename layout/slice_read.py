@@ -427,6 +427,7 @@ reset_n, gate_n = stack("n", [(1.0, 0.13), (1.0, 0.13)], latch_top + offsets["re
 to_rail(reset_n, reset_n.low)
 to_track(reset_n, reset_n.high, "sn", 5)
 to_track(gate_n, gate_n.high, "sdl", 3)
+# the reset gate contact sits 0.18 um clear of the 1.0 um head's Metal1 (M1.b)
 gate(reset_n, "sdl_rst", x=1.65, shift=-0.155)
 pin("sdl_rst", 1.65, reset_n.gate_y - 0.155)
 
