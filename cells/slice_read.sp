@@ -32,7 +32,7 @@ xkgbl gbl sdl vddp vddp sg13_lv_pmos w=0.15u l=0.3u
 * The hold pull-up is weak and unswitched, so one reset device a bit overpowers it.
 * Reset stack 1.0u: after a read of 1, gbl is high only for the last 130 to 350 ps of the reset pulse
 * (fs to ss), and sdl must fall well past the sdlb trip (which mismatch moves) before sdl_rst ends.
-* At 0.7u, sdl was still at 0.3 to 0.7 V then in some mismatch samples, and the hold restored the 1.
+* At 0.7u, sdl was still at 0.33 to 0.75 V then in some mismatch samples, and the hold restored the 1.
 xpset sdl gbl vddp vddp sg13_lv_pmos w=0.8u l=0.13u
 xphold sdl sdlb vddp vddp sg13_lv_pmos w=0.15u l=0.4u
 xngate sdl gbl sn vss sg13_lv_nmos w=1.0u l=0.13u
